@@ -1,0 +1,16 @@
+.subckt echora_pass VIN GATE VOUT VSS
+* follower
+XM1 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=2000 L=0.5 nf=200 ; 5 uA/um at 10 mA keeps dVgs near 145 mV, 10 um fingers
+
+* gate pole and rejection divider
+XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=14 ; 25 pF, between rejection (Cgd/C_G) and wake-up slew
+
+* p-well in deep n-well
+XDPW VOUT VIN sky130_fd_pr__model__parasitic__diode_pw2dn area=2600 perim=430 ; p-well of 200 fingers, 215 by 12 um
+XDNW VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=3600 perim=480 ; deep n-well 1.5 um outside the p-well
+
+* wire loads
+C_wire_GATE GATE VSS 60f ; gate bus along 215 um
+C_wire_VOUT VOUT VSS 80f ; output bus to the cap array
+C_wire_VIN VIN VSS 80f ; input bus
+.ends
