@@ -10,7 +10,7 @@ CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap
 SOURCES := $(wildcard xschem/src/*.cir)
 BLOCKS := $(notdir $(SOURCES:.cir=))
 
-.PHONY: all schematics netlists check-netlists signoff test main clean
+.PHONY: all python-deps schematics netlists check-netlists signoff test main clean
 
 all: netlists
 
@@ -43,10 +43,21 @@ check-netlists:
 	    { echo "netlist $$(basename $$file) differs from its schematic"; exit 1; }; \
 	done
 
+# numpy, scipy, pytest and matplotlib for the measurements and plots
+python-deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
 signoff: netlists
 	signoff run signoff/echora.toml
 
-test:
+# function bench at the typical corner, its figures and its waveform
+MAIN_RUN := build/signoff/echora.sim.function/spec/function/tt
+main: python-deps netlists
+	signoff sim signoff/echora.toml function --corner tt
+	$(PYTHON) -m echora.plot $(MAIN_RUN)/function.txt build/function_tt.png --step 7.9 8.3
+	@echo "waveform: build/function_tt.png"
+
+test: python-deps
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,0 +1,48 @@
+* Echora loop gain by Tian's two injections, in transient with the pump running
+
+.param t_en=0.2u t_off=20u
+.param injected_voltage=2m injected_current=0
+.include benches/sources.spice
+.include spice/echora.spice
+
+VSUP sup 0 DC {vdd}
+RSUP sup vin 0.5
+
+* loop broken between the divider tap fbd and the amplifier input x
+XDUT vin 0 en clk vref vout fbd x echora_open
+RLOAD vout 0 {1.4/max(iload, 1e-9)}
+
+* seven tones in series, all whole periods of the last 2 us
+VTIAN x tone1 DC 0 SIN(0 {injected_voltage} 0.5e6)
+VTONE2 tone1 tone2 DC 0 SIN(0 {injected_voltage} 1e6)
+VTONE3 tone2 tone3 DC 0 SIN(0 {injected_voltage} 1.5e6)
+VTONE4 tone3 tone4 DC 0 SIN(0 {injected_voltage} 2e6)
+VTONE5 tone4 tone5 DC 0 SIN(0 {injected_voltage} 2.5e6)
+VTONE6 tone5 tone6 DC 0 SIN(0 {injected_voltage} 3e6)
+VTONE7 tone6 fbd DC 0 SIN(0 {injected_voltage} 4e6)
+
+* and the same tones as currents into x
+ITONE1 0 x DC 0 SIN(0 {injected_current} 0.5e6)
+ITONE2 0 x DC 0 SIN(0 {injected_current} 1e6)
+ITONE3 0 x DC 0 SIN(0 {injected_current} 1.5e6)
+ITONE4 0 x DC 0 SIN(0 {injected_current} 2e6)
+ITONE5 0 x DC 0 SIN(0 {injected_current} 2.5e6)
+ITONE6 0 x DC 0 SIN(0 {injected_current} 3e6)
+ITONE7 0 x DC 0 SIN(0 {injected_current} 4e6)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x) v(fbd) i(vtian)
+
+tran 1n 10u 0 5n
+wrdata loop_v.txt v(x) v(fbd) i(vtian)
+
+alterparam injected_voltage=0
+alterparam injected_current=0.2u
+reset
+tran 1n 10u 0 5n
+wrdata loop_i.txt v(x) v(fbd) i(vtian)
+.endc
+.end

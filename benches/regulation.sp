@@ -1,0 +1,28 @@
+* Echora regulation: output at 1 and 10 mA after wake-up
+
+.param t_en=0.5u t_off=20u
+.include benches/sources.spice
+.include spice/echora.spice
+
+VSUP sup 0 DC {vdd}
+RSUP sup vin 0.5
+
+XDUT vin 0 en clk vref vout echora
+RLOAD vout 0 1.4k
+ISTEP vout 0 PWL(0 0 7.5u 0 7.51u 9m)
+
+.control
+set num_threads=1
+save v(vout) v(vref) v(xdut.fb)
+tran 1n 10.5u 0 5n
+
+meas tran v_1ma avg v(vout) from=6.5u to=7.5u
+meas tran v_10ma avg v(vout) from=9.5u to=10.5u
+meas tran fb_1ma avg v(xdut.fb) from=6.5u to=7.5u
+meas tran ref_1ma avg v(vref) from=6.5u to=7.5u
+let vout_error_pct = 100 * max(abs(v_1ma - 1.4), abs(v_10ma - 1.4)) / 1.4
+let load_regulation_mv = 1000 * (v_1ma - v_10ma)
+let input_error_mv = 1000 * (fb_1ma - ref_1ma)
+print vout_error_pct load_regulation_mv input_error_mv v_1ma v_10ma
+.endc
+.end

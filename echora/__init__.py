@@ -1,0 +1,1 @@
+"""Measurements that turn Echora's ngspice records into figures."""

@@ -1,0 +1,107 @@
+"""Phase margin from Tian's double injection in two transient runs."""
+
+import sys
+
+import numpy as np
+
+from echora.lockin import phasor
+from echora.post import folder, run
+from echora.wrdata import MeasurementError, read
+
+TONES = (0.5e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 4e6)
+VOLTAGE_AMPLITUDE = 2e-3
+CURRENT_AMPLITUDE = 0.2e-6
+WINDOW = 2e-6
+COLUMNS = ("v(x)", "v(fbd)", "i(vtian)")
+
+
+def tone_phasors(time, signal, start, stop):
+    return np.array([phasor(time, signal, frequency, start, stop) for frequency in TONES])
+
+
+def injection_run(path):
+    data = read(path, COLUMNS)
+    time = data["time"]
+    stop = time[-1]
+    start = stop - WINDOW
+    measured = {column: tone_phasors(time, data[column], start, stop) for column in COLUMNS}
+    return time, start, stop, measured
+
+
+def return_ratio(voltage_x, current_x, voltage_y, current_y):
+    # The sources are VTIAN x fbd (plus at x) and ITIAN 0 x (into x), and i(vtian) flows from x to fbd.
+    # In this orientation the expression below is (y12 + y21) / (y11 + y22) of the network seen from x and fbd,
+    # which is A Zi / (Zi + Zo) for an amplifier of gain -A and output impedance Zo driving an input Zi.
+    denominator = 2 * (current_x * voltage_y - voltage_x * current_y) + voltage_x + current_y
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = -1 / (1 - 1 / denominator)
+    if not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop gain is singular at one of the tones")
+    return gain
+
+
+def crossover(frequencies, gain):
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    above = magnitude > 1
+
+    if not above[0]:
+        raise MeasurementError(
+            f"|T| is {magnitude[0]:.3g} at {frequencies[0] / 1e6:g} MHz, so the crossover lies below the tones"
+        )
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if not falls.size:
+        raise MeasurementError(
+            f"|T| is still {magnitude[-1]:.3g} at {frequencies[-1] / 1e6:g} MHz, so the crossover lies above the tones"
+        )
+    if falls.size > 1 or np.any(~above[:-1] & above[1:]):
+        raise MeasurementError("|T| crosses 1 more than once, so the crossover is ambiguous")
+
+    # log-log interpolation between the straddling tones
+    index = falls[0]
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    fraction = low / (low - high)
+    log_frequency = np.log(frequencies[index]) + fraction * np.log(frequencies[index + 1] / frequencies[index])
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(np.exp(log_frequency)), float(180 + crossing_phase)
+
+
+def loop_gain(voltage_path, current_path):
+    # voltage run
+    _, _, _, first = injection_run(voltage_path)
+    injected = first["v(x)"] - first["v(fbd)"]
+    weak = np.flatnonzero(np.abs(injected) < 0.1 * VOLTAGE_AMPLITUDE)
+    if weak.size:
+        raise MeasurementError(
+            f"{voltage_path}: v(x) - v(fbd) carries only {abs(injected[weak[0]]):.3g} V at {TONES[weak[0]] / 1e6:g} MHz"
+        )
+    voltage_x = first["v(x)"] / injected
+    current_x = first["i(vtian)"] / injected
+
+    # Current run. The source waveform is locked in on the run's own time points, so that its
+    # interpolation error matches that of the measured columns.
+    time, start, stop, second = injection_run(current_path)
+    source = np.array([
+        phasor(time, CURRENT_AMPLITUDE * np.sin(2 * np.pi * frequency * time), frequency, start, stop)
+        for frequency in TONES
+    ])
+    voltage_y = second["v(x)"] / source
+    current_y = second["i(vtian)"] / source
+
+    return return_ratio(voltage_x, current_x, voltage_y, current_y)
+
+
+def measure():
+    directory = folder()
+    gain = loop_gain(directory / "loop_v.txt", directory / "loop_i.txt")
+    frequency, margin = crossover(TONES, gain)
+    return {"phase_margin_deg": margin, "crossover_mhz": frequency / 1e6}
+
+
+def main():
+    return run("echora.loop", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def wrdata_text(columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + "".join(f"{value: .8e}  " for value in row) for row in data]
+    return "\n".join(lines) + "\n"
+
+
+def uneven_time(stop, seed=1, shortest=0.02e-9, longest=4e-9):
+    # log-uniform steps with every 10 MHz clock edge on the grid, as ngspice does with breakpoints
+    generator = np.random.default_rng(seed)
+    count = int(2 * stop / np.sqrt(shortest * longest)) + 10
+    steps = np.exp(generator.uniform(np.log(shortest), np.log(longest), count))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    edges = np.arange(0.0, stop, 50e-9)
+    return np.unique(np.concatenate((time, edges, [stop])))
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+@pytest.fixture
+def write():
+    def writer(path, columns):
+        Path(path).write_text(wrdata_text(columns))
+        return Path(path)
+
+    return writer
+
+
+@pytest.fixture
+def post():
+    def runner(module, folder=None, arguments=()):
+        environment = dict(os.environ)
+        environment.pop("SIGNOFF_DIR", None)
+        if folder is not None:
+            environment["SIGNOFF_DIR"] = str(folder)
+        return subprocess.run(
+            [sys.executable, "-m", f"echora.{module}", *map(str, arguments)],
+            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+        )
+
+    return runner
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+@pytest.fixture
+def parse():
+    return figures
+
+
+@pytest.fixture
+def grid():
+    return uneven_time
