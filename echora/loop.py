@@ -24,8 +24,18 @@ def injection_run(path):
     time = data["time"]
     stop = time[-1]
     start = stop - WINDOW
-    measured = {column: tone_phasors(time, data[column], start, stop) for column in COLUMNS}
-    return time, start, stop, measured
+    try:
+        measured = {column: tone_phasors(time, data[column], start, stop) for column in COLUMNS}
+
+        # Lock in the current source's own waveform on the run's time points, so that its
+        # interpolation error matches that of the measured columns.
+        measured["source"] = np.array([
+            phasor(time, CURRENT_AMPLITUDE * np.sin(2 * np.pi * frequency * time), frequency, start, stop)
+            for frequency in TONES
+        ])
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return measured
 
 
 def return_ratio(voltage_x, current_x, voltage_y, current_y):
@@ -69,7 +79,7 @@ def crossover(frequencies, gain):
 
 def loop_gain(voltage_path, current_path):
     # voltage run
-    _, _, _, first = injection_run(voltage_path)
+    first = injection_run(voltage_path)
     injected = first["v(x)"] - first["v(fbd)"]
     weak = np.flatnonzero(np.abs(injected) < 0.1 * VOLTAGE_AMPLITUDE)
     if weak.size:
@@ -79,15 +89,10 @@ def loop_gain(voltage_path, current_path):
     voltage_x = first["v(x)"] / injected
     current_x = first["i(vtian)"] / injected
 
-    # Current run. The source waveform is locked in on the run's own time points, so that its
-    # interpolation error matches that of the measured columns.
-    time, start, stop, second = injection_run(current_path)
-    source = np.array([
-        phasor(time, CURRENT_AMPLITUDE * np.sin(2 * np.pi * frequency * time), frequency, start, stop)
-        for frequency in TONES
-    ])
-    voltage_y = second["v(x)"] / source
-    current_y = second["i(vtian)"] / source
+    # current run
+    second = injection_run(current_path)
+    voltage_y = second["v(x)"] / second["source"]
+    current_y = second["i(vtian)"] / second["source"]
 
     return return_ratio(voltage_x, current_x, voltage_y, current_y)
 

@@ -28,5 +28,5 @@ def run(name, measure):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
+        print(f"{key} = {value:.6g}")
     return 0

@@ -13,8 +13,8 @@ RUNS = {
 }
 WINDOW = 2e-6
 
-# The bench's ripple is 20 mV, so anything below 1 mV means the tone is missing.
-SMALLEST_INPUT = 1e-3
+# The bench's ripple is 20 mV, so anything below 0.1 mV means the tone is missing.
+SMALLEST_INPUT = 1e-4
 
 
 def rejection_db(path, frequency):
@@ -22,8 +22,11 @@ def rejection_db(path, frequency):
     time = data["time"]
     stop = time[-1]
     start = stop - WINDOW
-    ripple_in = abs(phasor(time, data["v(vin)"], frequency, start, stop))
-    ripple_out = abs(phasor(time, data["v(vout)"], frequency, start, stop))
+    try:
+        ripple_in = abs(phasor(time, data["v(vin)"], frequency, start, stop))
+        ripple_out = abs(phasor(time, data["v(vout)"], frequency, start, stop))
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
     if ripple_in < SMALLEST_INPUT:
         raise MeasurementError(f"{path}: v(vin) carries only {ripple_in:.3g} V at {frequency / 1e6:g} MHz")
     if ripple_out == 0:

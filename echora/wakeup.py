@@ -60,8 +60,12 @@ def wake_time(time, enable, output):
 
 
 def measure():
-    data = read(folder() / "wakeup.txt", ["v(en)", "v(vout)"])
-    return {"wake_us": wake_time(data["time"], data["v(en)"], data["v(vout)"]) * 1e6}
+    path = folder() / "wakeup.txt"
+    data = read(path, ["v(en)", "v(vout)"])
+    try:
+        return {"wake_us": wake_time(data["time"], data["v(en)"], data["v(vout)"]) * 1e6}
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
 
 def main():

@@ -19,14 +19,19 @@ def wrdata_text(columns):
 
 
 def uneven_time(stop, seed=1, shortest=0.02e-9, longest=4e-9):
-    # log-uniform steps with every 10 MHz clock edge on the grid, as ngspice does with breakpoints
+    # log-uniform steps with the corners of every 10 MHz clock edge on the grid, as ngspice's breakpoints do
     generator = np.random.default_rng(seed)
     count = int(2 * stop / np.sqrt(shortest * longest)) + 10
     steps = np.exp(generator.uniform(np.log(shortest), np.log(longest), count))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time < stop]
     edges = np.arange(0.0, stop, 50e-9)
-    return np.unique(np.concatenate((time, edges, [stop])))
+    return np.unique(np.concatenate((time, edges, edges + 1e-9, [stop])))
+
+
+def clock_ripple(time, amplitude):
+    phase = np.mod(time, 100e-9)
+    return amplitude * np.interp(phase, [0, 1e-9, 50e-9, 51e-9, 100e-9], [-1, 1, 1, -1, -1])
 
 
 @pytest.fixture
@@ -74,3 +79,8 @@ def parse():
 @pytest.fixture
 def grid():
     return uneven_time
+
+
+@pytest.fixture
+def ripple():
+    return clock_ripple

@@ -1,6 +1,7 @@
 .subckt echora_pass VIN GATE VOUT VSS
 * follower
-XM1 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=2000 L=0.5 nf=200 ; 5 uA/um at 10 mA keeps dVgs near 145 mV, 10 um fingers
+XM1 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=1000 L=0.5 nf=100 ; two halves of W/L 2000/0.5, 10 um fingers, so dVgs stays near 145 mV for 1 to 10 mA
+XM2 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=1000 L=0.5 nf=100 ; the kit's widest bin stops at 1 mm, so the device is split
 
 * gate pole and rejection divider
 XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=14 ; 25 pF, between rejection (Cgd/C_G) and wake-up slew

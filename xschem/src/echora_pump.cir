@@ -12,10 +12,10 @@ XMS3 CLKQ CLKP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1
 XMS4 CLKQ CLKP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2
 
 * plate drivers
-XMD1 PLATE1 CLKQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=4
-XMD2 PLATE1 CLKQ VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=8
-XMD3 PLATE2 CLKP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=4
-XMD4 PLATE2 CLKP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=8
+XMD1 PLATE1 CLKQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMD2 PLATE1 CLKQ VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8
+XMD3 PLATE2 CLKP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMD4 PLATE2 CLKP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8
 
 * flying capacitors
 XCF1 FLY1 PLATE1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 ; 9.1 pF
@@ -24,8 +24,8 @@ XCF2 FLY2 PLATE2 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5
 * cross-coupled switches
 XMN1 FLY1 FLY2 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
 XMN2 FLY2 FLY1 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
-XMP1 FLY1 FLY2 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=4
-XMP2 FLY2 FLY1 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=4
+XMP1 FLY1 FLY2 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMP2 FLY2 FLY1 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 nf=4
 
 * reservoir and precharge
 XCR VBOOST VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 ; 20 pF
