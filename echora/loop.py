@@ -19,7 +19,7 @@ def tone_phasors(time, signal, start, stop):
     return np.array([phasor(time, signal, frequency, start, stop) for frequency in TONES])
 
 
-def injection_run(path):
+def injection_run(path, current=False):
     data = read(path, COLUMNS)
     time = data["time"]
     stop = time[-1]
@@ -29,10 +29,11 @@ def injection_run(path):
 
         # Lock in the current source's own waveform on the run's time points, so that its
         # interpolation error matches that of the measured columns.
-        measured["source"] = np.array([
-            phasor(time, CURRENT_AMPLITUDE * np.sin(2 * np.pi * frequency * time), frequency, start, stop)
-            for frequency in TONES
-        ])
+        if current:
+            source = CURRENT_AMPLITUDE * np.sin(2 * np.pi * np.outer(TONES, time))
+            measured["source"] = np.array([
+                phasor(time, waveform, frequency, start, stop) for frequency, waveform in zip(TONES, source)
+            ])
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
     return measured
@@ -90,7 +91,7 @@ def loop_gain(voltage_path, current_path):
     current_x = first["i(vtian)"] / injected
 
     # current run
-    second = injection_run(current_path)
+    second = injection_run(current_path, current=True)
     voltage_y = second["v(x)"] / second["source"]
     current_y = second["i(vtian)"] / second["source"]
 

@@ -8,12 +8,14 @@ from matplotlib.figure import Figure
 
 from echora.wrdata import MeasurementError, canonical, header, read
 
-VOLTAGES = {"v(en)": "EN", "v(vout)": "VOUT", "v(gate)": "GATE"}
+VOLTAGES = {"v(en)": ("EN", "C0"), "v(vout)": ("VOUT", "C1"), "v(gate)": ("GATE", "C2")}
 
 
-def draw_voltages(axes, time, data):
-    for column, label in VOLTAGES.items():
-        axes.plot(time, data[column], linewidth=0.9, label=label)
+def draw_voltages(axes, time, data, columns):
+    for column in columns:
+        label, color = VOLTAGES[column]
+        axes.plot(time, data[column], color=color, linewidth=0.9, label=label)
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
@@ -29,7 +31,7 @@ def draw(data_path, image_path, step=None):
     figure = Figure(figsize=(6.4, 2.6 * panels + 0.4))
     axes = figure.subplots(panels, 1, squeeze=False)
     wake = axes[0, 0]
-    draw_voltages(wake, time, data)
+    draw_voltages(wake, time, data, VOLTAGES)
     wake.set_title("Wake-up", fontsize=10)
 
     if step:
@@ -38,13 +40,12 @@ def draw(data_path, image_path, step=None):
         if not stop > start or np.count_nonzero(inside) < 2:
             raise MeasurementError(f"step window {start:g} us to {stop:g} us holds no data")
         zoom = axes[1, 0]
-        draw_voltages(zoom, time[inside], {column: data[column][inside] for column in VOLTAGES})
+        draw_voltages(zoom, time[inside], {column: data[column][inside] for column in VOLTAGES}, ("v(vout)", "v(gate)"))
         zoom.set_title("Load step", fontsize=10)
         if current:
             load = zoom.twinx()
             load.plot(time[inside], data[current][inside] * 1e3, color="0.5", linewidth=0.8, linestyle="--")
             load.set_ylabel(f"{current} (mA)")
-    axes[-1, 0].set_xlabel("time (us)")
 
     figure.tight_layout()
     figure.savefig(image_path, dpi=100)

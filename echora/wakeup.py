@@ -47,7 +47,7 @@ def wake_time(time, enable, output):
     values = np.concatenate(([np.interp(edge, time, output)], output[later]))
     outside = np.flatnonzero(np.abs(values - final) > limit)
     if not outside.size:
-        raise MeasurementError("VOUT is already within 2 % of its final value at the EN edge")
+        raise MeasurementError("VOUT never leaves 2 % of its final value after the EN edge")
     last = outside[-1]
     if last == points.size - 1:
         raise MeasurementError("VOUT ends outside 2 % of its final value")

@@ -26,7 +26,12 @@ def uneven_time(stop, seed=1, shortest=0.02e-9, longest=4e-9):
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time < stop]
     edges = np.arange(0.0, stop, 50e-9)
-    return np.unique(np.concatenate((time, edges, edges + 1e-9, [stop])))
+    time = np.unique(np.concatenate((time, edges, edges + 1e-9)))
+
+    # Drop points that would print the same time at eight digits.
+    time = time[np.concatenate(([True], np.diff(time) > 1e-12))]
+    time = time[time < stop - 1e-12]
+    return np.append(time, stop)
 
 
 def clock_ripple(time, amplitude):

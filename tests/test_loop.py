@@ -1,0 +1,234 @@
+import re
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from echora.loop import CURRENT_AMPLITUDE, TONES, crossover, return_ratio
+from echora.wrdata import MeasurementError
+
+VOLTAGE_AMPLITUDE = 2e-3
+
+
+class Network:
+    """Amplifier of gain -A(f) driving fbd through Zo, fbd loaded by Zl and x by Zi."""
+
+    def __init__(self, gain, first_pole, second_pole, output, load, input_resistance, input_capacitance):
+        self.gain = gain
+        self.first_pole = first_pole
+        self.second_pole = second_pole
+        self.output = output
+        self.load = load
+        self.input_resistance = input_resistance
+        self.input_capacitance = input_capacitance
+
+    def amplifier(self, frequency):
+        return self.gain / (1 + 1j * frequency / self.first_pole) / (1 + 1j * frequency / self.second_pole)
+
+    def input(self, frequency):
+        return 1 / (1 / self.input_resistance + 2j * np.pi * frequency * self.input_capacitance)
+
+    def return_ratio(self, frequency):
+        # by hand: the source sees Zo into Zi parallel Zl once x and fbd are joined
+        shunt = 1 / (1 / self.input(frequency) + 1 / self.load)
+        return self.amplifier(frequency) * shunt / (shunt + self.output)
+
+    def probe(self, frequency, voltage, current):
+        # nodal solution for v(x), v(fbd) and i(vtian) with VTIAN x fbd and ITIAN 0 x
+        gain, output, load, input_impedance = self.amplifier(frequency), self.output, self.load, self.input(frequency)
+        matrix = np.array([
+            [1 / input_impedance, 0, 1],
+            [gain / output, 1 / output + 1 / load, -1],
+            [1, -1, 0],
+        ], dtype=complex)
+        return np.linalg.solve(matrix, np.array([current, 0, voltage], dtype=complex))
+
+    def margin(self):
+        magnitude = lambda log_frequency: np.log(abs(self.return_ratio(np.exp(log_frequency))))
+        frequency = np.exp(brentq(magnitude, np.log(1e3), np.log(1e9)))
+        return frequency, 180 + np.degrees(np.angle(self.return_ratio(frequency)))
+
+
+STEADY = Network(2000, 1.5e3, 4e6, 2e3, 17.5e3, 50e3, 0.5e-12)
+MARGINAL = Network(3000, 1.5e3, 1.2e6, 2e3, 17.5e3, 50e3, 0.5e-12)
+
+
+def waveform(time, phasors, offset, ripple):
+    signal = offset + ripple
+    for frequency, value in zip(TONES, phasors):
+        signal = signal + np.real(value * np.exp(2j * np.pi * frequency * time))
+    return signal
+
+
+def runs(network, grid, ripple, stop=6e-6):
+    # sin(wt) is the phasor -j against the cosine reference
+    files = {}
+    for name, voltage, current, seed in [("loop_v.txt", VOLTAGE_AMPLITUDE, 0.0, 3), ("loop_i.txt", 0.0, CURRENT_AMPLITUDE, 4)]:
+        time = grid(stop, seed=seed)
+        solved = np.array([network.probe(frequency, -1j * voltage, -1j * current) for frequency in TONES])
+        files[name] = {
+            "time": time,
+            "v(x)": waveform(time, solved[:, 0], 0.70, ripple(time, 0.4e-3)),
+            "v(fbd)": waveform(time, solved[:, 1], 0.70, ripple(time, 0.5e-3)),
+            "i(vtian)": waveform(time, solved[:, 2], 1e-9, ripple(time, 30e-9)),
+        }
+    return files
+
+
+def write_runs(folder, write, files):
+    for name, columns in files.items():
+        write(folder / name, columns)
+    return folder
+
+
+@pytest.mark.parametrize("network", [STEADY, MARGINAL], ids=["steady", "marginal"])
+def test_phase_margin_of_a_known_network(tmp_path, write, grid, ripple, post, parse, network):
+    frequency, margin = network.margin()
+    assert 0.5e6 < frequency < 4e6
+    folder = write_runs(tmp_path, write, runs(network, grid, ripple))
+    result = post("loop", folder)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert set(figures) == {"phase_margin_deg", "crossover_mhz"}
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=1.0)
+    assert figures["crossover_mhz"] == pytest.approx(frequency / 1e6, rel=0.02)
+
+
+def test_known_networks_differ_enough_to_tell_apart():
+    assert STEADY.margin()[1] - MARGINAL.margin()[1] > 20
+
+
+def test_reversed_current_sign_gives_a_wrong_loop_gain():
+    # with i(vtian) read the other way round a high-gain loop collapses to about -1/2
+    voltage_run = STEADY.probe(1e3, 1.0, 0.0)
+    current_run = STEADY.probe(1e3, 0.0, 1.0)
+    right = return_ratio(voltage_run[0], voltage_run[2], current_run[0], current_run[2])
+    wrong = return_ratio(voltage_run[0], -voltage_run[2], current_run[0], -current_run[2])
+    assert abs(right) > 1000
+    assert wrong == pytest.approx(-0.5, abs=0.01)
+
+
+def test_reversed_current_sign_fails_on_the_bench_files(tmp_path, write, grid, ripple, post):
+    files = runs(STEADY, grid, ripple)
+    for columns in files.values():
+        columns["i(vtian)"] = -columns["i(vtian)"]
+    result = post("loop", write_runs(tmp_path, write, files))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "below the tones" in result.stderr
+
+
+def test_formula_gives_the_return_ratio_of_a_plain_amplifier():
+    for frequency in (1e3, 1e6, 3e6):
+        voltage_run = STEADY.probe(frequency, 1.0, 0.0)
+        current_run = STEADY.probe(frequency, 0.0, 1.0)
+        gain = return_ratio(voltage_run[0], voltage_run[2], current_run[0], current_run[2])
+        assert gain == pytest.approx(STEADY.return_ratio(frequency), rel=1e-9)
+    low = STEADY.return_ratio(1e3)
+    assert low.real > 100 and abs(np.angle(low)) < np.radians(45)
+
+
+def test_formula_on_a_bilateral_two_port():
+    # any linear two-port seen from x and fbd reduces to (y12 + y21) / (y11 + y22)
+    generator = np.random.default_rng(7)
+    for _ in range(5):
+        admittance = generator.normal(size=(2, 2)) + 1j * generator.normal(size=(2, 2))
+        (y11, y12), (y21, y22) = admittance
+        total = admittance.sum()
+        voltage_x, current_x = (y12 + y22) / total, -np.linalg.det(admittance) / total
+        voltage_y, current_y = 1 / total, (y21 + y22) / total
+        gain = return_ratio(voltage_x, current_x, voltage_y, current_y)
+        assert gain == pytest.approx((y12 + y21) / (y11 + y22), rel=1e-9)
+
+
+def test_crossover_interpolates_between_the_straddling_tones():
+    frequencies = np.array([0.5e6, 1e6, 1.5e6, 2e6, 2.5e6])
+    magnitude = np.array([8.0, 4.0, 2.0, 0.5, 0.25])
+    phase = np.radians([-95.0, -100.0, -110.0, -130.0, -150.0])
+    frequency, margin = crossover(frequencies, magnitude * np.exp(1j * phase))
+    assert frequency == pytest.approx(np.sqrt(1.5e6 * 2e6), rel=1e-9)
+    assert margin == pytest.approx(180 - 120, abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [1, 3])
+def test_crossover_follows_the_falling_magnitude(index):
+    frequencies = np.array(TONES)
+    magnitude = np.where(np.arange(len(TONES)) <= index, 3.0, 1 / 3)
+    phase = -np.radians(np.linspace(90, 150, len(TONES)))
+    frequency, margin = crossover(frequencies, magnitude * np.exp(1j * phase))
+    expected = np.sqrt(frequencies[index] * frequencies[index + 1])
+    assert frequency == pytest.approx(expected, rel=1e-9)
+    assert margin == pytest.approx(180 + np.degrees((phase[index] + phase[index + 1]) / 2), abs=1e-9)
+
+
+def test_phase_is_unwrapped_past_minus_180():
+    frequencies = np.array([1e6, 2e6, 3e6])
+    gain = np.array([4.0, 2.0, 0.5]) * np.exp(1j * np.radians([-150.0, -170.0, -200.0]))
+    _, margin = crossover(frequencies, gain)
+    assert margin == pytest.approx(180 - 185, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "magnitude, message",
+    [
+        ([0.8, 0.5, 0.3], "below the tones"),
+        ([9.0, 5.0, 2.0], "above the tones"),
+        ([4.0, 0.5, 2.0], "more than once"),
+    ],
+)
+def test_undecidable_crossover_fails(magnitude, message):
+    gain = np.array(magnitude) * np.exp(-1j * np.radians([100.0, 120.0, 140.0]))
+    with pytest.raises(MeasurementError, match=message):
+        crossover([1e6, 2e6, 3e6], gain)
+
+
+def test_missing_voltage_injection_fails(tmp_path, write, grid, ripple, post):
+    files = runs(STEADY, grid, ripple)
+    files["loop_v.txt"]["v(fbd)"] = files["loop_v.txt"]["v(x)"] + 1e-3
+    result = post("loop", write_runs(tmp_path, write, files))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(x) - v(fbd) carries only" in result.stderr
+
+
+@pytest.mark.parametrize("file", ["loop_v.txt", "loop_i.txt"])
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        ("missing", "no such file"),
+        ("empty", "empty"),
+        ("garbled", "not a row of numbers"),
+        ("nan", "not finite"),
+        ("backwards", "does not increase"),
+        ("no column", "no column i\\(vtian\\)"),
+        ("short", "not covered"),
+    ],
+)
+def test_damaged_input_fails(tmp_path, write, grid, ripple, post, file, damage, message):
+    folder = write_runs(tmp_path, write, runs(STEADY, grid, ripple))
+    path = folder / file
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    else:
+        if damage == "garbled":
+            lines[middle] = lines[middle].replace("e", "#", 1)
+        elif damage == "nan":
+            fields = lines[middle].split()
+            fields[1] = "NaN"
+            lines[middle] = " ".join(fields)
+        elif damage == "backwards":
+            lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+        elif damage == "no column":
+            lines = [" ".join(line.split()[:3]) for line in lines]
+        elif damage == "short":
+            lines = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 1.9e-6]
+        path.write_text("\n".join(lines) + "\n")
+    result = post("loop", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert file in result.stderr
+    assert re.search(message, result.stderr)
