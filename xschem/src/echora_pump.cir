@@ -18,19 +18,18 @@ XMD3 PLATE2 CLKP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4
 XMD4 PLATE2 CLKP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8
 
 * flying capacitors
-XCF1 FLY1 PLATE1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 ; 9.1 pF
-XCF2 FLY2 PLATE2 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5
+XCF1 FLY1 PLATE1 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=5 ; 10.3 pF
+XCF2 FLY2 PLATE2 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=5
 
 * cross-coupled switches
-XMN1 FLY1 FLY2 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
-XMN2 FLY2 FLY1 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
-XMP1 FLY1 FLY2 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 nf=4
-XMP2 FLY2 FLY1 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMN1 FLY1 FLY2 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMN2 FLY2 FLY1 VIN VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 nf=4
+XMP1 FLY1 FLY2 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8
+XMP2 FLY2 FLY1 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8
 
 * reservoir and precharge
 XCR VBOOST VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 ; 20 pF
-XDP VIN VBOOST sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20 ; holds VBOOST a diode below VIN while the clock is gated
-XDPW VSS VBOOST sky130_fd_pr__model__parasitic__diode_ps2dn area=144 perim=48 ; n-well of XDP, ps2dn stands in for the missing ps2nw subcircuit
+XMP3 VIN VBOOST VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ; keeps VBOOST near VIN while the clock is gated
 
 * wire loads
 C_wire_VBOOST VBOOST VSS 30f
