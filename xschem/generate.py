@@ -96,7 +96,12 @@ def attributes(dev):
     if dev["kind"] == "cap":
         return f"name={dev['name']} model={dev['model']} W={p['W']} L={p['L']} MF={p.get('MF', '1')} spiceprefix=X"
     if dev["kind"] == "diode":
-        return f"name={dev['name']} model={dev['model']} area={p['area']} perim={p['perim']} spiceprefix=X"
+        text = f"name={dev['name']} model={dev['model']} area={p['area']} perim={p['perim']} spiceprefix=X"
+        if "rs_int" in p:
+            # the kit symbol writes area and perim only, so the instance carries its own format
+            text += (f' rs_int={p["rs_int"]} format="@spiceprefix@name @pinlist sky130_fd_pr__@model'
+                     ' area=@area perim=@perim rs_int=@rs_int"')
+        return text
     if dev["kind"] == "wire":
         return f"name={dev['name']} value={dev['value']} m=1"
     return f"name={dev['name']}"

@@ -4,3 +4,6 @@ Each note gives what failed, why, and what we changed.
 
 ## Pass device found no model
 A single nfet_01v8_lvt instance of W/L 2000/0.5 stopped ngspice with "could not find a valid modelname". The kit bins the lvt model by total width, and its widest bin ends at 1.01 mm. The follower is now two instances of W/L 1000/0.5 with 100 fingers each, which is the same device.
+
+## Function bench crawled at wake-up
+The function bench at tt (`signoff sim signoff/echora.toml function --corner tt`) did not finish 24 us in five minutes: at 1.36 us, as GATE rose past VOUT, ngspice took steps of 30 fs. The clamp node between the two p+/n-well diodes was ringing. The kit's pd2nw_05v5 diode carries a series term of 600e-12, which ngspice divides by the area in square microns, giving 2.4e-13 Ohm for a 50 by 50 um diode. A DC sweep of one such diode alone read zero current up to 0.6 V and then jumped by 0.49 mA, a rounding step of that conductance. The clamp diodes now pass `rs_int=0`, the kit's own instance parameter, which drops the internal node; the real spreading resistance of a 2500 um2 junction is under 1 Ohm and drops under 25 uV at 25 uA. The generator writes the instance with its own format, since the kit symbol passes only area and perimeter. The bench then ran in 9 s. The pass device's p-well and deep n-well diodes keep the kit's series term, as their model has no such parameter; they sit reverse-biased, and their leakage reads zero.
