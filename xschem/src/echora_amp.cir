@@ -22,14 +22,14 @@ XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2
 XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2
 XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; slewing source
 
-* gate kick
-XMKR KB KB VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ; one finger of XMK
-XMNR KB VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1
+* gate kick, a source of its own beside the slewing source XM10, whose gate stays uncoupled
+XMKR KB KB VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=10 ; the same device as XMK, so the kick rests at one bias unit
+XMNR KB VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit, 1.3 uA
 XRK KG KB VSS sky130_fd_pr__res_high_po W=0.35 L=250 ; keeps the kick bias corner well below the loop crossover
 XCK KG VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF from VOUT
-XMK GATE KG VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=10 ; 10 uA rest
-XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; cancels the kick rest current
-
+XCKB KG VBOOST sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF to VBOOST halves the pump ripple across the kick's gate, which its exponential law would rectify
+XMK GATE KG VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=10 ; weak inversion at rest, so a 100 mV drop of VOUT gives about ten times its rest current
+XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit, cancels the kick rest current
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
 XMD2 KB ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
