@@ -9,7 +9,10 @@ VSUP sup 0 DC {vdd}
 RSUP sup vin 0.5
 
 * loop broken between the divider tap fbd and the amplifier input x
-XDUT vin 0 en clk vref vout fbd x echora_open
+.subckt echora_broken VIN VSS EN CLK VREF VOUT FBD FBA
+XOPEN VIN VSS EN CLK VREF VOUT FBD FBA echora_open
+.ends echora_broken
+XDUT vin 0 en clk vref vout fbd x echora_broken
 RLOAD vout 0 {1.4/max(iload, 1e-9)}
 
 * seven tones in series, all whole periods of the last 2 us
@@ -42,6 +45,9 @@ wrdata loop_v.txt v(x) v(fbd) i(vtian)
 alterparam injected_voltage=0
 alterparam injected_current=0.2u
 reset
+* reset reloads the kit's models, so the well diodes take their series term again
+altermod xdut.xopen.xpass.xdpw:diodeint rs=900
+altermod xdut.xopen.xpass.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=900
 tran 1n 10u 0 5n
 wrdata loop_i.txt v(x) v(fbd) i(vtian)
 .endc

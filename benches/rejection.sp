@@ -22,6 +22,9 @@ wrdata rejection_1mhz.txt v(vin) v(vout)
 
 alterparam tone=5e6
 reset
+* reset reloads the kit's models, so the well diodes take their series term again
+altermod xdut.xopen.xpass.xdpw:diodeint rs=900
+altermod xdut.xopen.xpass.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=900
 tran 1n 10u 0 5n
 wrdata rejection_5mhz.txt v(vin) v(vout)
 .endc

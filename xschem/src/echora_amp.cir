@@ -22,17 +22,18 @@ XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2
 XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2
 XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; slewing source
 
-* gate kick, a source of its own beside the slewing source XM10, whose gate stays uncoupled
-XMKR KB KB VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=10 ; the same device as XMK, so the kick rests at one bias unit
-XMNR KB VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit, 1.3 uA
-XRK KG KB VSS sky130_fd_pr__res_high_po W=0.35 L=250 ; keeps the kick bias corner well below the loop crossover
-XCK KG VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF from VOUT
-XCKB KG VBOOST sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF to VBOOST halves the pump ripple across the kick's gate, which its exponential law would rectify
-XMK GATE KG VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=10 ; weak inversion at rest, so a 100 mV drop of VOUT gives about ten times its rest current
-XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit, cancels the kick rest current
+* gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10
+XMKC KD KV KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; W/L 120 stays near weak inversion to about 15 uA, so its current grows exponentially with the fall of VOUT
+XRKV KV VCN VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; isolates the cascode bias from the kick
+XCKV KV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 ; 1 pF holds the common gate still while its source falls
+XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one bias unit, 1.3 uA at rest
+XCK KS VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF, 0.28 pC for a 140 mV fall, ten times that into GATE
+XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diode, referred to VBOOST so the pump ripple does not reach the kick
+XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode, 13 uA at rest
+XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, cancels the kick rest current
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
-XMD2 KB ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
+XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
 
 * wire loads
 C_wire_GATE GATE VSS 30f

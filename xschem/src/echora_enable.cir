@@ -29,8 +29,8 @@ XRD VOUT DISCHARGE VSS sky130_fd_pr__res_high_po W=1 L=14 ; 5 kOhm, 0.5 us again
 XMD DISCHARGE OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
 
 * gate clamp
-XDC1 GATE CLAMP sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=0 ; 50 by 50 um each, 1.6 V at 25 uA at ss and -40 C
-XDC2 CLAMP VOUT sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=0 ; rs_int=0, since ngspice takes the kit's series term as 2.4e-13 Ohm and its current then moves in 0.5 mA steps; the real spreading resistance is under 1 Ohm
+XDC1 GATE CLAMP sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=600 ; 50 by 50 um each, 1.6 V at 25 uA at ss and -40 C
+XDC2 CLAMP VOUT sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=600 ; the kit's discrete-model series term, 0.24 Ohm here; its combined value of 600e-12 reaches ngspice as 2.4e-13 Ohm, whose current moves in 0.5 mA steps
 
 * wire loads
 C_wire_GATE GATE VSS 40f

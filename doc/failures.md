@@ -6,7 +6,10 @@ Each note gives what failed, why, and what we changed.
 A single nfet_01v8_lvt instance of W/L 2000/0.5 stopped ngspice with "could not find a valid modelname". The kit bins the lvt model by total width, and its widest bin ends at 1.01 mm. The follower is now two instances of W/L 1000/0.5 with 100 fingers each, which is the same device.
 
 ## Function bench crawled at wake-up
-The function bench at tt (`signoff sim signoff/echora.toml function --corner tt`) did not finish 24 us in five minutes: at 1.36 us, as GATE rose past VOUT, ngspice took steps of 30 fs. The clamp node between the two p+/n-well diodes was ringing. The kit's pd2nw_05v5 diode carries a series term of 600e-12, which ngspice divides by the area in square microns, giving 2.4e-13 Ohm for a 50 by 50 um diode. A DC sweep of one such diode alone read zero current up to 0.6 V and then jumped by 0.49 mA, a rounding step of that conductance. The clamp diodes now pass `rs_int=0`, the kit's own instance parameter, which drops the internal node; the real spreading resistance of a 2500 um2 junction is under 1 Ohm and drops under 25 uV at 25 uA. The generator writes the instance with its own format, since the kit symbol passes only area and perimeter. The bench then ran in 9 s. The pass device's p-well and deep n-well diodes keep the kit's series term, as their model has no such parameter; they sit reverse-biased, and their leakage reads zero.
+The function bench at tt (`signoff sim signoff/echora.toml function --corner tt`) did not finish 24 us in five minutes: at 1.36 us, as GATE rose past VOUT, ngspice took steps of 30 fs. The clamp node between the two p+/n-well diodes was ringing. The kit's pd2nw_05v5 diode carries a series term of 600e-12, which ngspice divides by the area in square microns, giving 2.4e-13 Ohm for a 50 by 50 um diode. A DC sweep of one such diode alone read zero current up to 0.6 V and then jumped by 0.49 mA, a rounding step of that conductance. The clamp diodes now pass `rs_int=600`, the kit's own instance parameter, at the value of the kit's discrete model, which gives 0.24 Ohm here. The generator writes the instance with its own format, since the kit symbol passes only area and perimeter. The bench then ran in 9 s.
 
 ## Output crept and sat high, by a rectified kick current
 With the clamp fixed, the function bench at tt read 2.8 % (4.5 % at 1.98 V): VOUT crept up for 6 us after wake-up and sat 16 to 39 mV high. Device currents at 7.9 us showed the kick source at 11.8 uA and its cancelling sink at 15.1 uA, and the kick current swinging by 7 uA at the pump clock. The kick gate is held by a 0.57 us RC, so the 0.1 V pump ripple on VBOOST sat across its source and gate; in weak inversion that ripple is rectified into a DC shift, and the two ten-unit mirrors also parted by their drain voltages. The kick now rests at one bias unit (1.3 uA) against a one-unit sink, its diode is the same device as the kick, and a 2 pF capacitor from its gate to VBOOST halves the ripple across it. The bench then read 0.41 % at tt and 0.67 % at 1.98 V.
+
+## Current from nowhere into VOUT
+The load step at ss read 186 mV while the pass device's own gate-source step from 1 to 10 mA, from a DC sweep, was 103 mV. Device currents in the bench showed the pass device carrying 124 uA at 1 mA of load, and the input supplying 234 uA in all: about 0.9 mA reached VOUT from no source. The pass device's p-well and deep n-well diodes have the same fault as the clamp diodes, a series term of 900e-12 that ngspice reads as 3.5e-13 Ohm, and their internal nodes settle with up to 0.5 mA of unbalanced current. Their models take no instance parameter, so every bench now sets the kit's discrete-model value of 900 with `altermod` from the shared sources file, and stops with no figure if the models did not take it; the two benches that reload the circuit set it again. The load step at ss then read 120 mV.
