@@ -22,15 +22,20 @@ XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2
 XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2
 XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; slewing source
 
-* gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10
+* gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10.
+* A fixed source takes three quarters of the stage's rest current before the mirror, so the mirror passes
+* only what the stage carries above rest: a fall of VOUT kicks GATE, a rise of VOUT in wake-up costs
+* the slewing source no more than the small mirrored rest.
+XMKP KV VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=2 ; two units for the common-gate bias
+XMKB KV KV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ; diode at the current density of the cascode bias XMN4
+XCKV KV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; 2 pF holds the common gate still while its source falls
 XMKC KD KV KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; W/L 120 stays near weak inversion to about 15 uA, so its current grows exponentially with the fall of VOUT
-XRKV KV VCN VSS sky130_fd_pr__res_high_po W=0.35 L=100 ; isolates the cascode bias from the kick
-XCKV KV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 ; 1 pF holds the common gate still while its source falls
-XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one bias unit, 1.3 uA at rest
-XCK KS VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 ; 2 pF, 0.28 pC for a 140 mV fall, ten times that into GATE
+XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=4 ; four bias units, 5.2 uA at rest
+XCK KS VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=2 ; 4 pF, 0.56 pC for a 140 mV fall
+XMKI KD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=6 L=4 nf=3 ; three units of the stage's four, whole fingers of the bias unit, so the mirror diode rests at one unit
 XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diode, referred to VBOOST so the pump ripple does not reach the kick
-XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode, 13 uA at rest
-XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, cancels the kick rest current
+XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode, ten units at rest
+XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, cancels the mirrored rest
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
 XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1

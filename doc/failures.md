@@ -13,3 +13,6 @@ With the clamp fixed, the function bench at tt read 2.8 % (4.5 % at 1.98 V): VOU
 
 ## Current from nowhere into VOUT
 The load step at ss read 186 mV while the pass device's own gate-source step from 1 to 10 mA, from a DC sweep, was 103 mV. Device currents in the bench showed the pass device carrying 124 uA at 1 mA of load, and the input supplying 234 uA in all: about 0.9 mA reached VOUT from no source. The pass device's p-well and deep n-well diodes have the same fault as the clamp diodes, a series term of 900e-12 that ngspice reads as 3.5e-13 Ohm, and their internal nodes settle with up to 0.5 mA of unbalanced current. Their models take no instance parameter, so every bench now sets the kit's discrete-model value of 900 with `altermod` from the shared sources file, and stops with no figure if the models did not take it; the two benches that reload the circuit set it again. The load step at ss then read 120 mV.
+
+## Load step over the limit at ff, and wake-up slowed by the kick
+With the well diodes fixed, the load step read 164 mV at ff against 150 mV, and the gate fell 23 mV with VOUT instead of rising. Six changes were tried, each run at ff by `signoff sim signoff/echora.toml load_step --corner ff`: twice the mirror gain (160 mV), a shorter mirror (157 mV, but VOUT rose 2.6 % on the mismatch of the short devices), a cascoded mirror (162 mV), 35 pF of gate capacitance (159 mV), twice the stage's rest current (156 mV), and a 4 pF coupling capacitor with a 2 pF bypass on the common gate (150 mV). The common gate's bias, first taken from the cascode bias through a resistor, then also pulled that bias down during wake-up, and the wake-up at ss read 7.4 us. It now has a bias branch of its own. Wake-up at ss still read 5.4 us: a common-gate kick acts as a capacitor of its mirror gain times its coupling capacitor from VOUT to GATE, so the rise of VOUT in wake-up switched the stage off and its cancelling sink then took 26 uA from the slewing current. A sink that followed the kick through a low-pass (5.4 us) only moved the loss to the end of the ramp, where VOUT overshot. The mirror now sees only the stage's current above a fixed three quarters of its rest: a fall of VOUT kicks, a rise costs at most the mirrored quarter. Wake-up at ss then read 4.65 us, the load step at ff 142 mV, and the function bench at tt 0.21 %.
