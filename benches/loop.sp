@@ -15,22 +15,22 @@ XOPEN VIN VSS EN CLK VREF VOUT FBD FBA echora_open
 XDUT vin 0 en clk vref vout fbd x echora_broken
 RLOAD vout 0 {1.4/max(iload, 1e-9)}
 
-* seven tones in series, all whole periods of the last 2 us
-VTIAN x tone1 DC 0 SIN(0 {injected_voltage} 0.5e6)
-VTONE2 tone1 tone2 DC 0 SIN(0 {injected_voltage} 1e6)
-VTONE3 tone2 tone3 DC 0 SIN(0 {injected_voltage} 1.5e6)
-VTONE4 tone3 tone4 DC 0 SIN(0 {injected_voltage} 2e6)
-VTONE5 tone4 tone5 DC 0 SIN(0 {injected_voltage} 2.5e6)
-VTONE6 tone5 tone6 DC 0 SIN(0 {injected_voltage} 3e6)
+* seven tones in series, all whole periods of the last 8 us
+VTIAN x tone1 DC 0 SIN(0 {injected_voltage} 0.125e6)
+VTONE2 tone1 tone2 DC 0 SIN(0 {injected_voltage} 0.25e6)
+VTONE3 tone2 tone3 DC 0 SIN(0 {injected_voltage} 0.5e6)
+VTONE4 tone3 tone4 DC 0 SIN(0 {injected_voltage} 1e6)
+VTONE5 tone4 tone5 DC 0 SIN(0 {injected_voltage} 1.5e6)
+VTONE6 tone5 tone6 DC 0 SIN(0 {injected_voltage} 2e6)
 VTONE7 tone6 fbd DC 0 SIN(0 {injected_voltage} 4e6)
 
 * and the same tones as currents into x
-ITONE1 0 x DC 0 SIN(0 {injected_current} 0.5e6)
-ITONE2 0 x DC 0 SIN(0 {injected_current} 1e6)
-ITONE3 0 x DC 0 SIN(0 {injected_current} 1.5e6)
-ITONE4 0 x DC 0 SIN(0 {injected_current} 2e6)
-ITONE5 0 x DC 0 SIN(0 {injected_current} 2.5e6)
-ITONE6 0 x DC 0 SIN(0 {injected_current} 3e6)
+ITONE1 0 x DC 0 SIN(0 {injected_current} 0.125e6)
+ITONE2 0 x DC 0 SIN(0 {injected_current} 0.25e6)
+ITONE3 0 x DC 0 SIN(0 {injected_current} 0.5e6)
+ITONE4 0 x DC 0 SIN(0 {injected_current} 1e6)
+ITONE5 0 x DC 0 SIN(0 {injected_current} 1.5e6)
+ITONE6 0 x DC 0 SIN(0 {injected_current} 2e6)
 ITONE7 0 x DC 0 SIN(0 {injected_current} 4e6)
 
 .control
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save v(x) v(fbd) i(vtian)
 
-tran 1n 10u 0 5n
+tran 1n 14u 0 5n
 wrdata loop_v.txt v(x) v(fbd) i(vtian)
 
 alterparam injected_voltage=0
@@ -48,7 +48,7 @@ reset
 * reset reloads the kit's models, so the well diodes take their series term again
 altermod xdut.xopen.xpass.xdpw:diodeint rs=900
 altermod xdut.xopen.xpass.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=900
-tran 1n 10u 0 5n
+tran 1n 14u 0 5n
 wrdata loop_i.txt v(x) v(fbd) i(vtian)
 .endc
 .end

@@ -8,10 +8,10 @@ from echora.lockin import phasor
 from echora.post import folder, run
 from echora.wrdata import MeasurementError, read
 
-TONES = (0.5e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 4e6)
+TONES = (0.125e6, 0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 4e6)
 VOLTAGE_AMPLITUDE = 2e-3
 CURRENT_AMPLITUDE = 0.2e-6
-WINDOW = 2e-6
+WINDOW = 8e-6
 COLUMNS = ("v(x)", "v(fbd)", "i(vtian)")
 
 

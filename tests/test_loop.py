@@ -60,7 +60,7 @@ def waveform(time, phasors, offset, ripple):
     return signal
 
 
-def runs(network, grid, ripple, stop=6e-6):
+def runs(network, grid, ripple, stop=10e-6):
     # sin(wt) is the phasor -j against the cosine reference
     files = {}
     for name, voltage, current, seed in [("loop_v.txt", VOLTAGE_AMPLITUDE, 0.0, 3), ("loop_i.txt", 0.0, CURRENT_AMPLITUDE, 4)]:

@@ -1,6 +1,6 @@
 .subckt echora_amp VBOOST VSS ON_H VBP VBN VCN VCP VREF FB VOUT GATE
 * tail and input pairs
-XM0 TAIL VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=28 L=4 nf=14 ; 14 uA
+XM0 TAIL VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=56 L=4 nf=28 ; 28 units, 36 uA
 XM1A X1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; weak inversion for gm/I
 XM1B D1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4
 XM2A X2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4

@@ -35,6 +35,9 @@ XMD4 VBN OFF_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 XMD5 VCN OFF_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 XMD6 VCP ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
 
+* rail bypass, so the PMOS sources on VBOOST see its pump and input ripple on gate and source alike
+XCBP VBP VBOOST sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; 2 pF
+
 * wire loads
 C_wire_VBP VBP VSS 20f
 C_wire_VBN VBN VSS 20f
