@@ -24,6 +24,10 @@ XRH9 HOLD HOLD_LOW VSS sky130_fd_pr__res_high_po W=1 L=100 ; GATE sits at 0.22 V
 XMH1 HOLD_LOW OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ; opens the divider while enabled, so it costs nothing then
 XMH2 GATE OFF HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
 
+* fast gate pull-down in power-down, down to about one threshold, where the hold divider takes over
+XMQ1 GATE GATE Q VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ; diode-connected, stops near 0.6 V, above the hold
+XMQ2 Q OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ; on in power-down only
+
 * output discharge
 XRD VOUT DISCHARGE VSS sky130_fd_pr__res_high_po W=1 L=14 ; 5 kOhm, 0.5 us against the 100 pF output
 XMD DISCHARGE OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2
