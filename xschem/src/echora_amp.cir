@@ -2,24 +2,24 @@
 * tail and input pairs
 XM0 TAIL VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=56 L=4 nf=28 ; 28 units, 36 uA
 XM1A X1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; weak inversion for gm/I
-XM1B D1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4
-XM2A X2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4
-XM2B D2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4
+XM1B D1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; the same as XM1A, one of four equal input devices
+XM2A X2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; matched to XM1A
+XM2B D2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; matched to XM1A
 
 * recycling mirrors
-XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ; diode of the recycling mirror, L=2 for matching
 XM3B X2 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 nf=3 ; K = 3
-XM4A D2 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1
+XM4A D2 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ; matched to XM3A
 XM4B X1 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 nf=3 ; K = 3
 
 * cascodes
-XM5 L VCN X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1
-XM6 GATE VCN X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1
-XM11 L VCP T1 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2
-XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2
+XM5 L VCN X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ; folding cascode, W/L 10 keeps X1 low enough for the K = 3 mirror to saturate
+XM6 GATE VCN X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ; matched to XM5, its drain is the output
+XM11 L VCP T1 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ; PMOS cascode, keeps the output mirror drains equal
+XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ; matched to XM11
 
 * output mirror
-XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2
+XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; output mirror diode side, L=2 for matching
 XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; slewing source
 
 * gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10.
@@ -37,8 +37,8 @@ XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diod
 XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode, ten units at rest
 XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, cancels the mirrored rest
 * power-down
-XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
-XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1
+XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the output mirror off
+XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the kick mirror off
 
 * wire loads
 C_wire_GATE GATE VSS 30f
