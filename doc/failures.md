@@ -18,7 +18,7 @@ The load step at ss read 186 mV while the pass device's own gate-source step fro
 With the well diodes fixed, the load step read 164 mV at ff against 150 mV, and the gate fell 23 mV with VOUT instead of rising. Six changes were tried, each run at ff by `signoff sim signoff/echora.toml load_step --corner ff`: twice the mirror gain (160 mV), a shorter mirror (157 mV, but VOUT rose 2.6 % on the mismatch of the short devices), a cascoded mirror (162 mV), 35 pF of gate capacitance (159 mV), twice the stage's rest current (156 mV), and a 4 pF coupling capacitor with a 2 pF bypass on the common gate (150 mV). The common gate's bias, first taken from the cascode bias through a resistor, then also pulled that bias down during wake-up, and the wake-up at ss read 7.4 us. It now has a bias branch of its own. Wake-up at ss still read 5.4 us: a common-gate kick acts as a capacitor of its mirror gain times its coupling capacitor from VOUT to GATE, so the rise of VOUT in wake-up switched the stage off and its cancelling sink then took 26 uA from the slewing current. A sink that followed the kick through a low-pass (5.4 us) only moved the loss to the end of the ramp, where VOUT overshot. The mirror now sees only the stage's current above a fixed three quarters of its rest: a fall of VOUT kicks, a rise costs at most the mirrored quarter. Wake-up at ss then read 4.65 us, the load step at ff 142 mV, and the function bench at tt 0.21 %.
 
 ## Gate pulled to ground at wake-up
-The function bench at 1.98 V read 1.94 V across the pass device's gate-drain oxide, against 1.8 V. At wake-up the kick's cancelling sink, driven from VBN, came on with the bias while the kick itself waited for its bias capacitor, and VBN overshot to 1.3 V during start-up, so the sink drew 83 uA and pulled GATE to 0.04 V. A sink driven from the kick's own bias diode, so that it came up with the kick, brought the stress to 1.74 V. Once the kick was rectified (below), the sink went back to VBN, since it now cancels only the mirrored quarter of the kick's rest, and at wake-up the kick's stage charging its coupling capacitor pushes GATE up ahead of it. The function bench at 1.98 V still reads 1.74 V.
+The function bench at 1.98 V read 1.94 V across the pass device's gate-drain oxide, against 1.8 V. At wake-up the kick's cancelling sink, driven from VBN, came on with the bias while the kick itself waited for its bias capacitor, and VBN overshot to 1.3 V during start-up, so the sink drew 83 uA and pulled GATE to 0.04 V. A sink driven from the kick's own bias diode, so that it came up with the kick, brought the stress to 1.74 V. Once the kick was rectified (see the load-step note), the sink went back to VBN, since it now cancels only the mirrored quarter of the kick's rest, and at wake-up the kick's stage charging its coupling capacitor pushes GATE up ahead of it. The function bench at 1.98 V still reads 1.74 V.
 
 ## Rejection lost to the boosted rail's ripple
 The rejection bench at tt read 24.5 dB against 26 dB, and a larger tail current gained only 0.6 dB. VBOOST carries 1.5 times the input ripple, and the PMOS bias line VBP, loaded by 0.7 pF of source gates behind a 26 kOhm diode, lagged it at 1 MHz, so every PMOS source on VBOOST passed part of that ripple, ten times over in the kick mirror. A 2 pF capacitor from VBP to VBOOST brought tt to 27.9 dB and ff to 26.3 dB.
