@@ -39,6 +39,42 @@ def clock_ripple(time, amplitude):
     return amplitude * np.interp(phase, [0, 1e-9, 50e-9, 51e-9, 100e-9], [-1, 1, 1, -1, -1])
 
 
+def spoil_file(path, damage, row=None, nan_column=1, columns_kept=2, keep_until=0.0, keep_rows=None):
+    """Damage a wrdata file in one of the ways that a measurement must refuse."""
+    path = Path(path)
+    if damage == "missing":
+        path.unlink()
+        return
+    if damage == "empty":
+        path.write_text("")
+        return
+
+    lines = path.read_text().splitlines()
+    row = len(lines) // 2 if row is None else row
+    if damage == "garbled":
+        lines[row] = lines[row].replace("e", "#", 1)
+    elif damage == "nan":
+        fields = lines[row].split()
+        fields[nan_column] = "nan"
+        lines[row] = " ".join(fields)
+    elif damage == "backwards":
+        lines[row], lines[row + 1] = lines[row + 1], lines[row]
+    elif damage == "no column":
+        lines = [" ".join(line.split()[:columns_kept]) for line in lines]
+    elif damage == "short" and keep_rows is not None:
+        lines = lines[:1 + keep_rows]
+    elif damage == "short":
+        lines = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= keep_until]
+    else:
+        raise ValueError(f"no such damage: {damage}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def spoil():
+    return spoil_file
+
+
 @pytest.fixture
 def cases():
     return CASES

@@ -204,29 +204,9 @@ def test_missing_voltage_injection_fails(tmp_path, write, grid, ripple, post):
         ("short", "not covered"),
     ],
 )
-def test_damaged_input_fails(tmp_path, write, grid, ripple, post, file, damage, message):
+def test_damaged_input_fails(tmp_path, write, grid, ripple, post, spoil, file, damage, message):
     folder = write_runs(tmp_path, write, runs(STEADY, grid, ripple))
-    path = folder / file
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    else:
-        if damage == "garbled":
-            lines[middle] = lines[middle].replace("e", "#", 1)
-        elif damage == "nan":
-            fields = lines[middle].split()
-            fields[1] = "NaN"
-            lines[middle] = " ".join(fields)
-        elif damage == "backwards":
-            lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
-        elif damage == "no column":
-            lines = [" ".join(line.split()[:3]) for line in lines]
-        elif damage == "short":
-            lines = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 1.9e-6]
-        path.write_text("\n".join(lines) + "\n")
+    spoil(folder / file, damage, columns_kept=3, keep_until=1.9e-6)
     result = post("loop", folder)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -52,52 +52,22 @@ def test_output_tone_at_another_frequency_is_not_counted(tmp_path, write, grid, 
     assert rejection_db(path, 1e6) == pytest.approx(26.02, abs=0.01)
 
 
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[len(lines) // 2] = lines[len(lines) // 2][:20] + " x1.0"
-    path.write_text("\n".join(lines) + "\n")
-
-
-def insert_nan(path):
-    lines = path.read_text().splitlines()
-    fields = lines[-10].split()
-    fields[2] = "nan"
-    lines[-10] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def reverse_time(path):
-    lines = path.read_text().splitlines()
-    lines[-20], lines[-21] = lines[-21], lines[-20]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def drop_column(path):
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
-
-
-def truncate(path):
-    lines = path.read_text().splitlines()
-    keep = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= 1.5e-6]
-    path.write_text("\n".join(keep) + "\n")
-
-
+# damage near the end, inside the lock-in window
 @pytest.mark.parametrize(
-    "damage, message",
+    "damage, row, message",
     [
-        (lambda path: path.unlink(), "no such file"),
-        (lambda path: path.write_text(""), "empty"),
-        (garble, "not a row of numbers"),
-        (insert_nan, "not finite"),
-        (reverse_time, "does not increase"),
-        (drop_column, "no column v\\(vout\\)"),
-        (truncate, "not covered"),
+        ("missing", None, "no such file"),
+        ("empty", None, "empty"),
+        ("garbled", None, "not a row of numbers"),
+        ("nan", -10, "not finite"),
+        ("backwards", -21, "does not increase"),
+        ("no column", None, "no column v\\(vout\\)"),
+        ("short", None, "not covered"),
     ],
 )
 @pytest.mark.parametrize("file", ["rejection_1mhz.txt", "rejection_5mhz.txt"])
-def test_damaged_input_fails(folder, post, damage, message, file):
-    damage(folder / file)
+def test_damaged_input_fails(folder, post, spoil, damage, row, message, file):
+    spoil(folder / file, damage, row=row, nan_column=2, keep_until=1.5e-6)
     result = post("rejection", folder)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -116,28 +116,8 @@ def test_command_line(folder, post, parse, ripple):
         ("short", "too short"),
     ],
 )
-def test_damaged_input_fails(folder, post, damage, message):
-    path = folder / "wakeup.txt"
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    else:
-        if damage == "garbled":
-            lines[middle] = lines[middle][:30] + "--" + lines[middle][30:]
-        elif damage == "nan":
-            fields = lines[middle].split()
-            fields[2] = "nan"
-            lines[middle] = " ".join(fields)
-        elif damage == "backwards":
-            lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
-        elif damage == "no column":
-            lines = [" ".join(line.split()[:2]) for line in lines]
-        elif damage == "short":
-            lines = lines[:3]
-        path.write_text("\n".join(lines) + "\n")
+def test_damaged_input_fails(folder, post, spoil, damage, message):
+    spoil(folder / "wakeup.txt", damage, nan_column=2, keep_rows=2)
     result = post("wakeup", folder)
     assert result.returncode != 0
     assert result.stdout == ""
