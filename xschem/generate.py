@@ -92,7 +92,8 @@ def attributes(dev):
         text = " ".join(f"{k}={p[k]}" for k in keys if k in p)
         return f"name={dev['name']} {text} mult=1 model={dev['model']} spiceprefix=X"
     if dev["kind"] == "res":
-        return f"name={dev['name']} W={p['W']} L={p['L']} model={dev['model']} spiceprefix=X mult=1"
+        width = f" W={p['W']}" if "W" in p else ""
+        return f"name={dev['name']}{width} L={p['L']} model={dev['model']} spiceprefix=X mult=1"
     if dev["kind"] == "cap":
         return f"name={dev['name']} model={dev['model']} W={p['W']} L={p['L']} MF={p.get('MF', '1')} spiceprefix=X"
     if dev["kind"] == "diode":

@@ -6,7 +6,7 @@ XMI2 OFF_H ON_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ; inverter o
 * beta multiplier
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ; weak inversion, so the current is nVt ln4 / R
 XMN2 VBP NG NS VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=8 ; four times XMN1
-XR1 NS VSS VSS sky130_fd_pr__res_high_po W=1 L=135 ; about 48 kOhm for 1 uA
+XR1 NS VSS VSS sky130_fd_pr__res_high_po_1p41 L=190.8 ; 44 kOhm for about 1 uA, at a width the kit's generator draws
 XMP1 VBP VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ; unit source, 1 uA
 XMP2 NG VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ; matched to XMP1
 

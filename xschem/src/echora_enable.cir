@@ -12,15 +12,15 @@ XML3 OFF_H ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ; weak c
 XML4 ON_H OFF_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ; matched to XML3
 
 * gate hold, one ninth of VIN
-XRH1 VIN H1 VSS sky130_fd_pr__res_high_po W=1 L=100 ; 36 kOhm units, 6 uA at 1.98 V
-XRH2 H1 H2 VSS sky130_fd_pr__res_high_po W=1 L=100 ; the same unit as XRH1
-XRH3 H2 H3 VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH4 H3 H4 VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH5 H4 H5 VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH6 H5 H6 VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH7 H6 H7 VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH8 H7 HOLD VSS sky130_fd_pr__res_high_po W=1 L=100 ; unit
-XRH9 HOLD HOLD_LOW VSS sky130_fd_pr__res_high_po W=1 L=100 ; GATE sits at 0.22 V for a 1.98 V input, so the pass device's gate-drain oxide sees under 1.8 V
+XRH1 VIN H1 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; 33 kOhm units, 6.7 uA at 1.98 V
+XRH2 H1 H2 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; the same unit as XRH1
+XRH3 H2 H3 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH4 H3 H4 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH5 H4 H5 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH6 H5 H6 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH7 H6 H7 VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH8 H7 HOLD VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; unit
+XRH9 HOLD HOLD_LOW VSS sky130_fd_pr__res_high_po_1p41 L=141.5 ; GATE sits at 0.22 V for a 1.98 V input, so the pass device's gate-drain oxide sees under 1.8 V
 XMH1 HOLD_LOW OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ; opens the divider while enabled, so it costs nothing then
 XMH2 GATE OFF HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ; connects GATE to the hold tap in power-down
 
@@ -29,7 +29,7 @@ XMQ1 GATE GATE Q VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ; diode-connec
 XMQ2 Q OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ; on in power-down only
 
 * output discharge
-XRD VOUT DISCHARGE VSS sky130_fd_pr__res_high_po W=1 L=14 ; 5 kOhm, 0.5 us against the 100 pF output
+XRD VOUT DISCHARGE VSS sky130_fd_pr__res_high_po_1p41 L=20.19 ; 5 kOhm, 0.5 us against the 100 pF output
 XMD DISCHARGE OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ; W/L 20 keeps its drop small against the 5 kOhm
 
 * gate clamp
