@@ -39,10 +39,4 @@ XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, c
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the output mirror off
 XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the kick mirror off
-
-* wire loads
-C_wire_GATE GATE VSS 30f
-C_wire_FB FB VSS 30f
-C_wire_VREF VREF VSS 30f
-C_wire_VOUT VOUT VSS 30f
 .ends

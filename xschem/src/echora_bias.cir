@@ -37,10 +37,4 @@ XMD6 VCP ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-
 
 * rail bypass, so the PMOS sources on VBOOST see its pump and input ripple on gate and source alike
 XCBP VBP VBOOST sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; 2 pF
-
-* wire loads
-C_wire_VBP VBP VSS 20f
-C_wire_VBN VBN VSS 20f
-C_wire_VCN VCN VSS 20f
-C_wire_VCP VCP VSS 20f
 .ends

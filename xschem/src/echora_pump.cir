@@ -30,8 +30,4 @@ XMP2 FLY2 FLY1 VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=8 ; matc
 * reservoir and precharge
 XCR VBOOST VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 ; 20 pF
 XMP3 VIN VBOOST VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ; keeps VBOOST near VIN while the clock is gated
-
-* wire loads
-C_wire_VBOOST VBOOST VSS 30f
-C_wire_CLK CLK VSS 30f
 .ends
