@@ -3,6 +3,7 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
@@ -10,7 +11,7 @@ CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap
 SOURCES := $(wildcard xschem/src/*.cir)
 BLOCKS := $(notdir $(SOURCES:.cir=))
 
-.PHONY: all python-deps schematics netlists check-netlists signoff test main clean
+.PHONY: all python-deps schematics netlists check-netlists signoff test main layout layout-png clean budget mismatch
 
 all: netlists
 
@@ -43,6 +44,19 @@ check-netlists:
 	    { echo "netlist $$(basename $$file) differs from its schematic"; exit 1; }; \
 	done
 
+# core layout, drawn by Magic from its script
+LAYOUT_GDS := build/layout/echora_core.gds
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/echora_core.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $(LAYOUT_GDS) || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the core layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) doc/echora_core_layout.py $(LAYOUT_GDS) doc/echora_core_layout.png
+
 # numpy, scipy, pytest and matplotlib for the measurements and plots
 python-deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
@@ -59,6 +73,16 @@ main: python-deps netlists
 
 test: python-deps
 	$(PYTHON) -m pytest -q tests
+
+# untrimmed error budget from the last whole sign-off run
+BUDGET_VALUES := build/signoff/echora/spec/values.csv
+budget: python-deps
+	$(PYTHON) -m echora.budget $(BUDGET_VALUES)
+
+# output spread from 100 samples at the worst corner, too long for CI
+mismatch: python-deps
+	signoff sim signoff/echora.toml regulation --corner ff --samples 100 --at vdd=1.70 --out build/mismatch
+	$(PYTHON) -m echora.budget --spread build/mismatch/spec/values.csv
 
 clean:
 	rm -rf build

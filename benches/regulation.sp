@@ -29,5 +29,10 @@ let vout_error_pct = 100 * max(abs(v_1ma - 1.4), abs(v_10ma - 1.4)) / 1.4
 let load_regulation_mv = 1000 * (v_1ma - v_10ma)
 let input_error_mv = 1000 * (fb_1ma - ref_1ma)
 print vout_error_pct load_regulation_mv input_error_mv gate_rest_ua v_1ma v_10ma
+* signed errors for the error budget, the input's referred to the output
+let vout_error_1ma_pct = 100 * (v_1ma - 1.4) / 1.4
+let vout_error_10ma_pct = 100 * (v_10ma - 1.4) / 1.4
+let input_error_pct = 100 * (fb_1ma - ref_1ma) / ref_1ma
+print vout_error_1ma_pct vout_error_10ma_pct input_error_pct
 .endc
 .end

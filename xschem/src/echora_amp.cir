@@ -1,42 +1,52 @@
 .subckt echora_amp VBOOST VSS ON_H VBP VBN VCN VCP VREF FB VOUT GATE
 * tail and input pairs
 XM0 TAIL VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=56 L=4 nf=28 ; 28 units, 36 uA
-XM1A X1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; weak inversion for gm/I
-XM1B D1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; the same as XM1A, one of four equal input devices
-XM2A X2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; matched to XM1A
-XM2B D2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=4 ; matched to XM1A
+XM1A X1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=120 L=1 nf=12 ; weak inversion for gm/I, 120 um2 a quarter for offset
+XM1B D1 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=120 L=1 nf=12 ; the same as XM1A, one of four equal input devices
+XM2A X2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=120 L=1 nf=12 ; matched to XM1A
+XM2B D2 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=120 L=1 nf=12 ; matched to XM1A
 
 * recycling mirrors
-XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ; diode of the recycling mirror, L=2 for matching
-XM3B X2 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 nf=3 ; K = 3
-XM4A D2 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ; matched to XM3A
-XM4B X1 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=2 nf=3 ; K = 3
+XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=2 ; diode of the recycling mirror, strong inversion and L=4 for matching
+XM3B X2 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=4 nf=6 ; K = 3
+XM4A D2 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=2 ; matched to XM3A
+XM4B X1 D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=4 nf=6 ; K = 3
 
 * cascodes
 XM5 L VCN X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ; folding cascode, W/L 10 keeps X1 low enough for the K = 3 mirror to saturate
 XM6 GATE VCN X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ; matched to XM5, its drain is the output
-XM11 L VCP T1 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ; PMOS cascode, keeps the output mirror drains equal
-XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ; matched to XM11
+XM11 L VCP T1 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=1 nf=12 ; PMOS cascode, W/L 48 so that it saturates in the 0.7 V left above GATE at ff
+XM12 GATE VCP T2 VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=1 nf=12 ; matched to XM11
 
 * output mirror
-XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; output mirror diode side, L=2 for matching
-XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 nf=2 ; slewing source
+XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=2 nf=12 ; output mirror diode side, W/L 24 for a saturation voltage near 0.2 V
+XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=2 nf=12 ; slewing source
 
 * gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10.
-* A fixed source takes three quarters of the stage's rest current before the mirror, so the mirror passes
-* only what the stage carries above rest: a fall of VOUT kicks GATE, a rise of VOUT in wake-up costs
-* the slewing source no more than the small mirrored rest.
+* A large, slow source takes all but about a twentieth of the stage's rest before the mirror, so the
+* mirror passes only what the stage carries above that: a fall of VOUT kicks GATE, a rise of VOUT in
+* wake-up costs the slewing source no more than the small mirrored rest.
 XMKP KV VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=2 ; two units for the common-gate bias
 XMKB KV KV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ; diode at the current density of the cascode bias XMN4
 XCKV KV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; 2 pF holds the common gate still while its source falls
 XMKC KD KV KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; W/L 120 stays near weak inversion to about 15 uA, so its current grows exponentially with the fall of VOUT
-XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=4 ; four bias units, 5.2 uA at rest
+XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 nf=4 ; four bias units at twice the unit's length and width, 5 uA at rest, large for matching
 XCK KS VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=2 ; 4 pF, 0.56 pC for a 140 mV fall
-XMKI KD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=6 L=4 nf=3 ; three units of the stage's four, whole fingers of the bias unit, so the mirror diode rests at one unit
-XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diode, referred to VBOOST so the pump ripple does not reach the kick
-XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode, ten units at rest
-XMNC GATE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=10 ; ten units, cancels the mirrored rest
+XMKI KD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=19 L=8 nf=1 ; the large, slow source, so the mirror diode rests near 0.3 uA and its spread times ten stays small
+XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diode, small and short for speed, referred to VBOOST so the pump ripple does not reach the kick
+XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode
+
+* cancelling sink, from a replica of the kick's rest with no coupling capacitor, so that it follows
+* the kick's balance over process and temperature and stays still at the kick's edges
+XMRS RS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 nf=4 ; the same device as XMKS
+XMRC RD KV RS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; the same device as XMKC, so the replica's drains sit where the kick's do
+XMRI RD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=19 L=8 nf=1 ; the same device as XMKI
+XMRD RD RD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; the same device as XMKD, carries the replica's rest
+XMRR KR RD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; copies that rest into the sink mirror
+XMKN KR KR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 nf=1 ; sink mirror diode, one finger of XMNC
+XMNC GATE KR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=10 ; ten times XMKN, cancels the mirrored rest
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the output mirror off
 XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the kick mirror off
+XMD3 RD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the replica off
 .ends

@@ -23,9 +23,9 @@ XMN3 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; unit sink, stro
 
 * cascode gates
 XMP4 VCN VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit into the cascode bias
-XMN4 VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ; W/L 1/8 sets VCN a saturation voltage above the folding nodes
+XMN4 VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=12 nf=1 ; W/L 1/12 sets VCN so that the K = 3 mirrors sit 0.1 V into saturation
 XMN5 VCP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ; one unit out of the PMOS cascode bias
-XMP5 VCP VCP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 nf=1 ; W/L 1/8 sets VCP a saturation voltage below VBOOST less the mirror
+XMP5 VCP VCP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 nf=1 ; W/L 1/4 sets VCP so that the output mirror and its cascode both saturate in the 0.7 V above GATE at ff
 
 * power-down
 XMD1 VBP ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: VBP to VBOOST

@@ -4,7 +4,7 @@ XM1 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=1000 L=0.5 nf=100 ; two hal
 XM2 VIN GATE VOUT VOUT sky130_fd_pr__nfet_01v8_lvt W=1000 L=0.5 nf=100 ; the kit's widest bin stops at 1 mm, so the device is split
 
 * gate pole and rejection divider
-XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=23 ; 40 pF, set by rejection at ff (Cgd/C_G) against wake-up slew at ss
+XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=29 ; 50 pF, set by rejection at ff (Cgd/C_G) against wake-up slew at ss
 
 * p-well in deep n-well
 XDPW VOUT VIN sky130_fd_pr__model__parasitic__diode_pw2dn area=2600 perim=430 ; p-well of 200 fingers, 215 by 12 um
