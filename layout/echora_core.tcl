@@ -124,10 +124,10 @@ proc interleave {pattern dummy_net args} {
 
 # input quad in common centroid, four units each
 set amp_input [interleave xABCDDCBAABCDDCBAx TAIL \
-    {XAMP.XM1A p 80 1 8 X1 VREF TAIL TAIL} \
-    {XAMP.XM2A p 80 1 8 X2 FB TAIL TAIL} \
-    {XAMP.XM2B p 80 1 8 D2 FB TAIL TAIL} \
-    {XAMP.XM1B p 80 1 8 D1 VREF TAIL TAIL}]
+    {XAMP.XM1A p 120 1 12 X1 VREF TAIL TAIL} \
+    {XAMP.XM2A p 120 1 12 X2 FB TAIL TAIL} \
+    {XAMP.XM2B p 120 1 12 D2 FB TAIL TAIL} \
+    {XAMP.XM1B p 120 1 12 D1 VREF TAIL TAIL}]
 
 # output mirror, six units each
 set amp_pmirror [interleave xABBAABBAABBAx VBOOST \
@@ -144,8 +144,8 @@ set amp_nmirror [interleave xDBBACDDBx VSS \
 set amp_tail {
     {XAMP.XM0 p 56 4 28 TAIL VBP VBOOST VBOOST}
     {XAMP.XMKP p 4 4 2 KV VBP VBOOST VBOOST}
-    {XAMP.XMKI p 16 8 1 KD VBP VBOOST VBOOST}
-    {XAMP.XMRI p 16 8 1 RD VBP VBOOST VBOOST}
+    {XAMP.XMKI p 19 8 1 KD VBP VBOOST VBOOST}
+    {XAMP.XMRI p 19 8 1 RD VBP VBOOST VBOOST}
 }
 set amp_cascode {
     {XAMP.XM11 p 48 1 12 L VCP T1 VBOOST}

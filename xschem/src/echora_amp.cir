@@ -23,30 +23,23 @@ XM9 T1 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=2 nf=12 ; output mirr
 XM10 T2 L VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=48 L=2 nf=12 ; slewing source
 
 * gate kick: a common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source XM10.
-* A large, slow source takes all but about a twentieth of the stage's rest before the mirror, so the
-* mirror passes only what the stage carries above that: a fall of VOUT kicks GATE, a rise of VOUT in
-* wake-up costs the slewing source no more than the small mirrored rest.
+* A slow source, a copy of the stage's rest turned up by 1.05, feeds the mirror input more than the
+* stage takes, so at rest the mirror diode is off and the kick puts no current, and no spread, into
+* GATE; a fall of VOUT lifts the stage's current above that source within a few mV and turns the mirror
+* on, and a rise of VOUT in wake-up turns it further off.
 XMKP KV VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=2 ; two units for the common-gate bias
 XMKB KV KV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ; diode at the current density of the cascode bias XMN4
 XCKV KV VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=2 ; 2 pF holds the common gate still while its source falls
-XMKC KD KV KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; W/L 120 stays near weak inversion to about 15 uA, so its current grows exponentially with the fall of VOUT
-XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 nf=4 ; four bias units at twice the unit's length and width, 5 uA at rest, large for matching
+XMKC KD KV KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 nf=3 ; W/L 60 stays near weak inversion to about 20 uA, so its current grows exponentially with the fall of VOUT; small for little drain capacitance on KD
+XMKS KS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=8 nf=6 ; six bias units at twice the unit's length and width, 7.5 uA: the stage's rest, the base of its exponential
 XCK KS VOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=2 ; 4 pF, 0.56 pC for a 140 mV fall
-XMKI KD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=19 L=8 nf=1 ; the large, slow source, so the mirror diode rests near 0.3 uA and its spread times ten stays small
-XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; mirror diode, small and short for speed, referred to VBOOST so the pump ripple does not reach the kick
-XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=10 ; ten times the diode
+XMKT KT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=8 nf=6 ; a copy of XMKS, so the source above the mirror follows the stage's rest by construction
+XMKJ KT KT VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=20 ; 20 units, turns that copy toward VBOOST
+XMKI KD KT VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=42 L=4 nf=21 ; 21 units against XMKJ's 20: 1.05 times the stage's rest, so the diode stays off over skew and mismatch yet KD moves little before it conducts
+XMKD KD KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ; mirror diode, shortest length for the least charge on KD: it carries no rest, so its matching does not matter
+XMK GATE KD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=5 ; ten times the diode
 
-* cancelling sink, from a replica of the kick's rest with no coupling capacitor, so that it follows
-* the kick's balance over process and temperature and stays still at the kick's edges
-XMRS RS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=8 nf=4 ; the same device as XMKS
-XMRC RD KV RS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 ; the same device as XMKC, so the replica's drains sit where the kick's do
-XMRI RD VBP VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=19 L=8 nf=1 ; the same device as XMKI
-XMRD RD RD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; the same device as XMKD, carries the replica's rest
-XMRR KR RD VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ; copies that rest into the sink mirror
-XMKN KR KR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 nf=1 ; sink mirror diode, one finger of XMNC
-XMNC GATE KR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=10 ; ten times XMKN, cancels the mirrored rest
 * power-down
 XMD1 L ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the output mirror off
 XMD2 KD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the kick mirror off
-XMD3 RD ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ; power-down: turns the replica off
 .ends
