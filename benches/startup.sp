@@ -1,6 +1,7 @@
 * Echora start-up: slow input ramp with enable tied to the input
 
 .include spice/echora.spice
+.include benches/well_diodes.spice
 
 VSUP sup 0 PWL(0 0 10u {vdd})
 RSUP sup vin 0.5

@@ -28,3 +28,15 @@ The loop bench failed at every corner with |T| of 0.82 at its lowest tone, 0.5 M
 
 ## Output left charged in power-down at ss
 At ss the function bench left VOUT at 0.51 V four microseconds after EN fell. The gate discharged only through the hold divider's tap, about 32 kOhm against 46 pF, and the follower held VOUT a threshold below it. A diode-connected g5v0d10v5 NMOS, switched in power-down, now pulls GATE quickly down to about one threshold, where the hold divider takes over, and VOUT then read 0.7 mV.
+
+## Output error over its budget from the kick's rest
+The error budget of the first cut read 3.0 to 3.6 % against 3 %, and most of the spread came from the current that the kick put into GATE at rest. A large, slow PMOS source that took all but a twentieth of the common-gate stage's rest before the ten-unit mirror, with a replica of the whole kick as the cancelling sink, did not cure it: `signoff sim signoff/echora.toml regulation --corner ss` (ten samples) still read a sigma of 2.4 to 2.6 uA into GATE and 0.77 % at the output, which puts the budget near 3.7 % at ss. The stage's rest was set by VBN and the source above the mirror by VBP, so the small difference that the mirror saw carried both bias lines' own mismatch, ten times over, and the replica's mismatch was independent of the kick's. The kick's mirror now rests off. A copy of the stage's rest (XMKT, on VBN like XMKS) is turned toward VBOOST by a 20-unit diode and fed back 1.05 times (21 units) into the mirror input, so the source tracks the stage by construction and the diode carries nothing until VOUT falls a few mV. The replica sink is gone. The same bench then read a sigma of 1.84 mV at FB and 0.39 % at the output, 1.14 % with mean and three sigma at ss, and the quiescent current at tt fell by 24 uA.
+
+## Load step slowed when the kick rested off
+With the mirror off at rest, the load step at ff (`signoff sim signoff/echora.toml load_step --corner ff`) read 159.5 mV against 145.1 mV with the old rest. The mirror node KD sat at VBOOST, and the stage's first current went into pulling it down by a threshold, so the kick came on 8 ns into the 10 ns edge. A larger coupling capacitor (158.1 mV), a larger stage rest alone (159.4 mV) and a larger mirror gain (160.2 mV) did not help, which showed that the delay, not the kick's strength, set the figure. A mirror at the shortest length with a fifth of the gate area (154.3 mV), a threshold of 1.05 instead of 1.45 times the rest (149.1 mV), a smaller common-gate device for less drain capacitance on KD (147.3 mV) and a stage rest of 7.5 uA (145.4 mV) each cut the delay. The last few mV came from the follower, widened from 2000 to 3000 um with C_G raised from 50 to 60 pF to keep rejection: together the load step at ff read 138.5 mV, with rejection 28.7 dB at ff, wake-up 3.36 us at ss and 235.8 uA at tt.
+
+## Output mirror in triode at ff
+The first cut's load regulation at ff and 1.70 V read 5.7 mV. With VBOOST near 2.6 V and GATE near 1.9 V at 10 mA, the PMOS output mirror and its cascode, sized at W/L 4 and 8, had no room to saturate in the 0.7 V left above GATE. The cascodes are now W/L 48 and the mirror W/L 24, for a saturation voltage near 0.2 V, and the folding cascode's bias was raised so that the K = 3 recycling mirrors leave their triode edge.
+
+## Start-up at ss left the output at the input
+Once the follower was widened to 3000 um, the start-up bench at ss (`signoff sim signoff/echora.toml startup --corner ss`) read 1.66 V, 18.4 % high, with GATE near ground and VOUT following the input ramp. The start-up bench drives its own clock and enable from the ramp, so it did not include the shared sources, and with them it missed the fix of the well diodes' series term (see "Current from nowhere into VOUT"). With the larger wells the current from no source was enough to hold the output up. The fix now lives in a file of its own that the shared sources and the start-up bench both include, and start-up read 0.001 % at ss, 0.0005 % at tt and 0.018 % at ff.
