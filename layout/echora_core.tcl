@@ -144,35 +144,33 @@ set amp_nmirror [interleave xDBBACDDBx VSS \
 set amp_tail {
     {XAMP.XM0 p 56 4 28 TAIL VBP VBOOST VBOOST}
     {XAMP.XMKP p 4 4 2 KV VBP VBOOST VBOOST}
-    {XAMP.XMKI p 19 8 1 KD VBP VBOOST VBOOST}
-    {XAMP.XMRI p 19 8 1 RD VBP VBOOST VBOOST}
 }
 set amp_cascode {
     {XAMP.XM11 p 48 1 12 L VCP T1 VBOOST}
     {XAMP.XM12 p 48 1 12 GATE VCP T2 VBOOST}
     {XAMP.XMD1 p 1 0.5 1 L ON_H VBOOST VBOOST}
-    {XAMP.XMD2 p 1 0.5 1 KD ON_H VBOOST VBOOST}
-    {XAMP.XMD3 p 1 0.5 1 RD ON_H VBOOST VBOOST}
-    {XAMP.XMRD p 4 1 1 RD RD VBOOST VBOOST}
-    {XAMP.XMRR p 4 1 1 KR RD VBOOST VBOOST}
     {XAMP.XM5 n 10 1 1 L VCN X1 VSS}
     {XAMP.XM6 n 10 1 1 GATE VCN X2 VSS}
 }
 
-# kick mirror beside its cancelling sink
-set amp_kick {
-    {XAMP.XMKD p 4 1 1 KD KD VBOOST VBOOST}
-    {XAMP.XMK  p 40 1 10 GATE KD VBOOST VBOOST}
-    {XAMP.XMNC n 40 8 10 GATE KR VSS VSS}
-    {XAMP.XMKN n 4 8 1 KR KR VSS VSS}
-}
-set amp_common_gate {
-    {XAMP.XMKC n 60 0.5 6 KD KV KS VSS}
-    {XAMP.XMRC n 60 0.5 6 RD KV RS VSS}
-    {XAMP.XMKS n 16 8 4 KS VBN VSS VSS}
-    {XAMP.XMRS n 16 8 4 RS VBN VSS VSS}
+# Every device on KD sits in this row to keep KD on one short track, off the
+# spine. The 21 to 20 source pair is cut into units of seven and five fingers,
+# mirror-symmetric with XMKI in the middle.
+set amp_kick [concat {
+    {XAMP.XMD2 p 1 0.5 1 KD ON_H VBOOST VBOOST}
+    {XAMP.XMK  p 20 0.5 5 GATE KD VBOOST VBOOST}
+    {XAMP.XMKD p 2 0.5 1 KD KD VBOOST VBOOST}
+    {XAMP.XMKC n 30 0.5 3 KD KV KS VSS}
+} [interleave xABABABAx VBOOST \
+    {XAMP.XMKJ p 40 4 20 KT KT VBOOST VBOOST} \
+    {XAMP.XMKI p 42 4 21 KD KT VBOOST VBOOST}]]
+
+# stage sink and its copy, one finger a unit
+set amp_kick_sink [concat [interleave xABBAABBAABBAx VSS \
+    {XAMP.XMKS n 24 8 6 KS VBN VSS VSS} \
+    {XAMP.XMKT n 24 8 6 KT VBN VSS VSS}] {
     {XAMP.XMKB n 2 8 1 KV KV VSS VSS}
-}
+}]
 
 # row name, devices, centred on the pump axis or packed from the left
 set rows [list \
@@ -187,7 +185,7 @@ set rows [list \
     [list amp_pmirror $amp_pmirror left] \
     [list amp_cascode $amp_cascode left] \
     [list amp_kick $amp_kick left] \
-    [list amp_common_gate $amp_common_gate left] \
+    [list amp_kick_sink $amp_kick_sink left] \
     [list amp_nmirror $amp_nmirror left] \
     [list bias_res $bias_res left]]
 
