@@ -11,7 +11,7 @@ CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap
 SOURCES := $(wildcard xschem/src/*.cir)
 BLOCKS := $(notdir $(SOURCES:.cir=))
 
-.PHONY: all python-deps schematics netlists check-netlists signoff test main layout layout-png clean budget mismatch
+.PHONY: all python-deps schematics netlists check-netlists signoff test main layout layout-png clean budget mismatch crossings
 
 all: netlists
 
@@ -61,12 +61,12 @@ layout-png: layout
 python-deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/echora.toml
 
 # function bench at the typical corner, its figures and its waveform
 MAIN_RUN := build/signoff/echora.sim.function/spec/function/tt
-main: python-deps netlists
+main: python-deps netlists layout
 	signoff sim signoff/echora.toml function --corner tt
 	$(PYTHON) -m echora.plot $(MAIN_RUN)/function.txt build/function_tt.png --step 7.9 8.3
 	@echo "waveform: build/function_tt.png"
@@ -79,10 +79,16 @@ BUDGET_VALUES := build/signoff/echora/spec/values.csv
 budget: python-deps
 	$(PYTHON) -m echora.budget $(BUDGET_VALUES)
 
-# output spread from 100 samples at the worst corner, too long for CI
-mismatch: python-deps
-	signoff sim signoff/echora.toml regulation --corner ff --samples 100 --at vdd=1.70 --out build/mismatch
-	$(PYTHON) -m echora.budget --spread build/mismatch/spec/values.csv
+# output spread from 100 samples at ff and 1.70 V, where the budget is largest, too long for CI
+MISMATCH_RUN := build/mismatch
+JOBS ?= 2
+mismatch: python-deps netlists layout
+	signoff sim signoff/echora.toml regulation --corner ff --samples 100 --at vdd=1.70 -j $(JOBS) --out $(MISMATCH_RUN)
+	$(PYTHON) -m echora.budget --spread $(MISMATCH_RUN)/spec/values.csv
+
+# shortest bench of each block at the crossings of the specification's ranges, too long for CI
+crossings: netlists layout
+	signoff run benches/crossings.toml -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

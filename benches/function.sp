@@ -38,6 +38,9 @@ let error_max = max(abs(v_1ma - 1.4), abs(v_10ma - 1.4))
 let error_max = max(error_max, max(abs(v_back - 1.4), abs(v_recovered - 1.4)))
 let vout_error_pct = 100 * error_max / 1.4
 
+* overshoot once the overload lets go, up to power-down
+meas tran vout_max_after_overload_v max v(vout) from=15u to=19u
+
 * clamp and thin-oxide stress over the whole run
 meas tran gate_over_output_max_v max gate_over_output from=0 to=24u
 meas tran drain_over_gate_max max drain_over_gate from=0 to=24u
@@ -50,7 +53,7 @@ meas tran vout_min_v min v(vout) from=0 to=24u
 meas tran vout_off_v avg v(vout) from=23u to=24u
 
 print vout_error_pct gate_over_output_max_v oxide_stress_v vout_min_v vout_off_v
-print v_1ma v_10ma v_back v_recovered
+print v_1ma v_10ma v_back v_recovered vout_max_after_overload_v
 
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,12 @@
-"""Untrimmed error budget of the output at each corner, from the figures of a signoff run.
+"""Untrimmed error budget of the 1.40 V output at each corner, from the figures of a signoff run.
 
 At each corner the budget adds a 1.0 % allowance for the reference (the benches' reference is
 exact), the systematic error (the largest |mean| of the signed output error over 1.70 and 1.98 V
 and 1 and 10 mA) and three times the largest sigma of that error over the same four points.
-The amplifier offset, divider mismatch, line regulation and load regulation are shown beside it
-as lines of their own, and the sampled sigma of the output is checked against the root-sum-square
-of the amplifier's and the divider's sigma.
+The amplifier offset (gate current included), divider mismatch, line regulation and load
+regulation are shown beside it as lines of their own, and the sampled sigma of the output is
+checked against the root-sum-square of the amplifier's and the divider's sigma. Each corner
+repeats the netlist label that the run wrote beside its figures.
 """
 
 import argparse
@@ -48,6 +49,7 @@ class Spread:
     mean: float
     sigma: float
     samples: int
+    netlist: str
 
 
 @dataclass(frozen=True)
@@ -78,6 +80,7 @@ class Corner:
     lines: list
     checks: list
     total: float
+    netlists: tuple
 
 
 def _where(text, row, number):
@@ -121,7 +124,7 @@ def read(path):
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(HEADER):
             raise BudgetError(f"{path}, line {number}: {len(fields)} fields where the header has {len(HEADER)}")
-        row, where, value, unit, _ = fields
+        row, where, value, unit, netlist = fields
         try:
             value = float(value)
         except ValueError:
@@ -132,23 +135,25 @@ def read(path):
             continue
         if unit != "%":
             raise BudgetError(f"{path}, line {number}: row {row} is in '{unit}', not in %")
+        if not netlist:
+            raise BudgetError(f"{path}, line {number}: row {row} names no netlist")
         try:
             corner, vdd, samples = _where(where, row, number)
         except BudgetError as error:
             raise BudgetError(f"{path}, {error}") from None
-        ends.setdefault((row, corner, vdd), []).append((value, samples))
+        ends.setdefault((row, corner, vdd), []).append((value, samples, netlist))
 
     spreads = {}
     for (row, corner, vdd), values in ends.items():
         place = f"row {row} at {corner}" + (f", {vdd:.2f} V" if vdd is not None else "")
-        if len(values) != 2 or values[0][1] != values[1][1]:
+        if len(values) != 2 or values[0][1:] != values[1][1:]:
             raise BudgetError(f"{path}: {place} has {len(values)} values, not the two ends of one 3sigma")
-        (low, samples), (high, _) = values
+        (low, samples, netlist), (high, _, _) = values
         if low > high:
             raise BudgetError(f"{path}: {place} has its mean less three sigma above its mean plus three sigma")
         if samples < 2:
             raise BudgetError(f"{path}: {place} comes from {samples} sample")
-        spreads[(row, corner, vdd)] = Spread((low + high) / 2, (high - low) / 6, samples)
+        spreads[(row, corner, vdd)] = Spread((low + high) / 2, (high - low) / 6, samples, netlist)
     return spreads
 
 
@@ -193,7 +198,8 @@ def corner(spreads, name):
     lines = [
         Line("reference", None, None, REFERENCE, "allowance, as the benches' reference is exact"),
         Line("amplifier offset", amplifier[offset_vdd].mean, amplifier[offset_vdd].sigma, None,
-             f"{amplifier[offset_vdd].samples} samples of FB - VREF over VREF, {offset_vdd:.2f} V, 1 mA"),
+             f"{amplifier[offset_vdd].samples} samples of FB - VREF over VREF, gate current included, "
+             f"{offset_vdd:.2f} V, 1 mA"),
         Line("divider mismatch", -divider.mean, divider.sigma, None,
              f"{divider.samples} samples of the divider alone, ratio error with its sign turned"),
         Line("line regulation", line_change, None, None,
@@ -212,7 +218,8 @@ def corner(spreads, name):
         parts = math.hypot(amplifier[vdd].sigma, divider.sigma)
         checks.append(Check(vdd, sigma, low, high, parts))
 
-    return Corner(name, lines, checks, total)
+    netlists = tuple(sorted({spread.netlist for spread in (*output.values(), *amplifier.values(), divider)}))
+    return Corner(name, lines, checks, total, netlists)
 
 
 def budget(spreads):
@@ -232,7 +239,7 @@ def table(result):
     status = "over" if result.total > LIMIT else "within"
     rows.append(("total", "", "", _number(result.total), f"{status} the limit of {LIMIT:g} %"))
     widths = [max(len(row[column]) for row in rows) for column in range(4)]
-    text = [f"corner {result.name}"]
+    text = [f"corner {result.name}, netlist as the run labels it: {' and '.join(result.netlists)}"]
     for row in rows:
         cells = [row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:4], widths[1:])]
         text.append("  " + "  ".join(cells) + "  " + row[4])
@@ -254,7 +261,8 @@ def spread_table(spreads):
         low, high = interval(spread.sigma, spread.samples)
         place = f"{name}" + (f", {vdd:.2f} V" if vdd is not None else "")
         text.append(
-            f"{row} at {place}: mean {spread.mean:+.3f} %, sigma {spread.sigma:.3f} % from {spread.samples} samples, "
+            f"{row} at {place}: mean {spread.mean:+.3f} %, sigma {spread.sigma:.3f} % from {spread.samples} samples "
+            f"(netlist label {spread.netlist}), "
             f"{CONFIDENCE:.0%} interval of sigma {low:.3f} to {high:.3f} %"
         )
     return "\n".join(text)

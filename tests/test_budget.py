@@ -165,6 +165,21 @@ def test_just_under_the_limit_passes(zero, tmp_path):
     assert budget.main([str(path)]) == budget.MET
 
 
+# netlists
+
+def test_corner_names_its_netlist(cases):
+    assert budget.table(corner_of(cases / "budget_met.csv", "tt")).splitlines()[0] == "corner tt, netlist as the run labels it: schematic"
+
+
+def test_corner_names_both_netlists(cases, tmp_path):
+    lines = (cases / "budget_met.csv").read_text().splitlines()
+    lines = [text.replace(",%,schematic", ",%,extracted") if text.startswith("divider_ratio") else text for text in lines]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    first = budget.table(corner_of(path, "ff")).splitlines()[0]
+    assert first == "corner ff, netlist as the run labels it: extracted and schematic"
+
+
 # sigma check
 
 def test_chi_square_interval_of_ten_samples():
@@ -232,6 +247,7 @@ def test_garbled_row_fails(cases, capsys):
     (lambda text: "\n".join(text.splitlines()[1:]), "header"),
     (lambda text: re.sub(r"(input_error,\"tt vdd=1.7[^\n]*\n)", r"\1\1", text, count=1), "not the two ends"),
     (lambda text: "", "header"),
+    (lambda text: text.replace(",%,schematic\ninput_error", ",%,\ninput_error", 1), "names no netlist"),
 ])
 def test_damaged_file_fails(cases, tmp_path, capsys, damage, message):
     path = tmp_path / "values.csv"
@@ -250,6 +266,17 @@ def test_swapped_ends_fail(cases, tmp_path, capsys):
     code, error = failure(path, capsys)
     assert code == budget.UNREADABLE
     assert "above its mean plus three sigma" in error
+
+
+def test_ends_from_two_netlists_fail(cases, tmp_path, capsys):
+    text = (cases / "budget_met.csv").read_text()
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace('input_error,"ss vdd=1.98, 3sigma of 10 samples",1.16,%,schematic',
+                                 'input_error,"ss vdd=1.98, 3sigma of 10 samples",1.16,%,extracted', 1))
+    assert path.read_text() != text
+    code, error = failure(path, capsys)
+    assert code == budget.UNREADABLE
+    assert "input_error at ss, 1.98 V has 2 values, not the two ends" in error
 
 
 def test_missing_file_fails(tmp_path, capsys):

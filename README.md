@@ -7,11 +7,11 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
                   │                              │ drain
  CLK ──► pump ────┤ VBOOST                ┌──────┴──────┐
   (doubler, 10 MHz)                       │  pass, lvt  │ in deep n-well
-                  ▼                       │  W/L 2000/0.5
+                  ▼                       │  W/L 3000/0.5
  VREF ──► (+) amplifier ── GATE ─────────►│ gate        │
  FB ────► (−) + bias                      └──────┬──────┘
             │     ▲ kick from VOUT          C_G  │ source, p-well
-            │     │                         40 pF├───────────┬──► VOUT
+            │     │                         60 pF├───────────┬──► VOUT
             │     └─────────────────────────────┤   clamp    │
             │                                    │  (2 diodes)├─ 100 pF
             └──────────────── divider 2:1 ◄──────┘            │
@@ -21,7 +21,7 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
 | Block | Schematic | What it holds |
 |---|---|---|
 | echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST |
-| echora_pass | `xschem/echora_pass.sch` | follower, 40 pF gate capacitor, well diodes |
+| echora_pass | `xschem/echora_pass.sch` | follower of W/L 3000/0.5, 60 pF gate capacitor, well diodes |
 | echora_divider | `xschem/echora_divider.sch` | 2:1 res_high_po divider, 17.5 kOhm arms |
 | echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at VIN/9, gate pull-down, 5 kOhm output discharge, gate clamp |
 | echora_output_cap | `xschem/echora_output_cap.sch` | 100 pF of cap_mim_m3_1 |

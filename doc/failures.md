@@ -40,3 +40,6 @@ The first cut's load regulation at ff and 1.70 V read 5.7 mV. With VBOOST near 2
 
 ## Start-up at ss left the output at the input
 Once the follower was widened to 3000 um, the start-up bench at ss (`signoff sim signoff/echora.toml startup --corner ss`) read 1.66 V, 18.4 % high, with GATE near ground and VOUT following the input ramp. The start-up bench drives its own clock and enable from the ramp, so it did not include the shared sources, and with them it missed the fix of the well diodes' series term (see "Current from nowhere into VOUT"). With the larger wells the current from no source was enough to hold the output up. The fix now lives in a file of its own that the shared sources and the start-up bench both include, and start-up read 0.001 % at ss, 0.0005 % at tt and 0.018 % at ff.
+
+## Kick current read as zero on the extracted core
+Once every bench simulated the extracted core, the regulation bench still printed the current into GATE at rest from the kick's output device by its schematic name. The extracted netlist names its devices by number, so ngspice found no such device and the measurement read 0 uA with no error, leaving only the clamp's share in the printed figure. The bench now prints the clamp's current at rest alone, under its own name. The kick's mirror rests off by construction, and any current it does put into GATE shows in the input error that the error budget reads.
