@@ -16,7 +16,7 @@ RLOAD vout 0 140
 
 .control
 set num_threads=1
-save v(xdut.xopen.vboost) v(vout)
+save v(xdut.xopen.vboost) v(xdut.xopen.gate) v(vout)
 tran 0.5n 10u 0 2n
 
 * twenty clock periods once the output has settled
@@ -25,5 +25,10 @@ meas tran vboost_low min v(xdut.xopen.vboost) from=8u to=10u
 let vboost_v = vboost_avg
 let vboost_min_v = vboost_low
 print vboost_v vboost_min_v
+* room left to the output mirror and its cascode above the pass gate at 10 mA
+let room = v(xdut.xopen.vboost) - v(xdut.xopen.gate)
+meas tran room_low min room from=8u to=10u
+let headroom_min_v = room_low
+print headroom_min_v
 .endc
 .end
