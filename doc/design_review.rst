@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row for each finding of the plan's design review (1 to 9) and for each case of the second review (10 to 12). The first-cut figures are from the schematic netlists at commit 7752609, each from ``signoff sim signoff/echora.toml BENCH --corner CORNER``. None is from an extracted layout yet.
+We keep one row for each finding of the plan's design review (1 to 9), for each case of the second review (10 to 12), and for each finding of the review of the first cut that the second stage answers (13 to 17 and 19 to 22; 18 and 23 belong to the next stage). In the first table the first-cut figures are from the schematic netlists at commit 7752609, each from ``signoff sim signoff/echora.toml BENCH --corner CORNER``, and none is from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -29,13 +29,13 @@ We keep one row for each finding of the plan's design review (1 to 9) and for ea
      - Undershoot at ff and 100 C for 1 to 10 mA in 10 ns. The gate is dragged down with VOUT by Cgs, and a kick biased near off passes too little current within the edge.
      - high
      - A common-gate kick stage from VOUT through 4 pF, mirrored ten times into GATE. Its rest current is cancelled by a ten-unit sink. The load-step bench was run at ff first.
-     - undershoot row, every corner, extracted core still to come (``load_step`` bench)
+     - undershoot row, every corner, on the extracted core since the second stage (``load_step`` bench)
      - 141.9 mV at ff, 123.8 mV at tt, 105.2 mV at ss, on the schematic. The gate holds its level at the edge (within 0.3 mV at ff) rather than rising by 70 mV as the plan asked, so the drop is about the pass device's own ΔVgs from 1 to 10 mA.
    * - 4
      - Current into GATE at rest unbalances the amplifier by I/gm, which costs accuracy at ff and 100 C.
      - high
-     - The kick's rest is cancelled by a sink of the same bias units, and the gm is raised by fix 1. The regulation bench prints the current into GATE at rest.
-     - accuracy row with mismatch (``regulation`` bench, ten samples), and the error budget's gate-current line once built
+     - The kick's rest is cancelled by a sink of the same bias units, and the gm is raised by fix 1. The regulation bench printed the current into GATE at rest. Since the second stage the kick's mirror rests off (finding 14), and the bench prints the clamp's share alone.
+     - accuracy row with mismatch (``regulation`` bench, ten samples), and the error budget's amplifier line, gate current included
      - Nominal current into GATE at rest of -0.37 uA at tt and -0.14 uA at ff, with 0.13 uA of it clamp leakage at ff. With mismatch it ranges from about -3 to +3 uA, which is the largest term of the accuracy spread (worst 1.60 % at ff).
    * - 5
      - Gate clamp at ss and -40 C with VOUT held low by an overload.
@@ -77,7 +77,7 @@ We keep one row for each finding of the plan's design review (1 to 9) and for ea
      - Accuracy can pass with a bench reference that is exact and the worst of ten samples, while the untrimmed budget with three sigma and the reference allowance exceeds 3 %.
      - high
      - An error-budget script that takes mean and sigma of the accuracy runs at each corner, adds three sigma and the 1.0 % reference allowance, and fails above 3 % or on a missing corner.
-     - ``error-budget`` on the pending list, not built yet
+     - ``make budget`` in CI, built in the second stage (finding 13)
      - Not built. The accuracy spread of the first cut (up to 1.60 % at ff from ten samples) suggests the budget would exceed 3 % today, mostly from the kick's mismatch.
    * - 12
      - A kick that couples VOUT to the gate of the slewing source turns that source off during wake-up.
@@ -85,3 +85,83 @@ We keep one row for each finding of the plan's design review (1 to 9) and for ea
      - The kick has a source of its own beside the slewing source, whose gate is not coupled. The kick's mirror passes only its stage's current above three quarters of rest, and the mirrored quarter is cancelled by a sink.
      - wakeup row (``wakeup`` bench)
      - 4.85 us at ss. Met.
+
+Review of the first cut
+-----------------------
+
+Figures after the second stage come from the extracted core (Magic, capacitance only) with the other blocks from their schematic netlists, unless a cell says schematic. The sign-off run is ``signoff run signoff/echora.toml -j 6 --out build/lead/full`` on the files of commit 3297d54 (SIGNOFF OPEN, with only the model's row open), and the core's is ``signoff run signoff/core.toml -j 6`` on commit 38beaf6 (SIGNOFF PASS). The error budget is ``python3 -m echora.budget`` on that sign-off run's ``spec/values.csv``, which is what ``make budget`` runs after CI's sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - After the second stage
+   * - 13
+     - The untrimmed error budget gives 3.0 to 3.6 % against 3 %, while the accuracy row (worst of ten samples) passes.
+     - high
+     - The kick's mirror rests off behind a tracked subtraction, so neither rest current nor its spread enters GATE, and the sink is gone. An error-budget script sums the reference allowance, the systematic error and three sigma at each corner.
+     - ``make budget`` in CI, the accuracy row, and the signed output and input error rows of our configuration
+     - Budget 1.61 % at tt, 1.63 % at ss, 1.69 % at ff (worst), within the goal of 2.7 %. Output sigma 0.19 to 0.21 % from ten samples, against 0.57 to 0.69 % in the first cut. Accuracy row 0.46 % (ss, 1.98 V, sample 8).
+   * - 14
+     - The kick's rest is cancelled by a sink from other bias units, so the balance moves with process skew (-1.8 uA at sf and -40 C, output -0.66 %).
+     - medium
+     - The subtracting source is a copy of the common-gate stage's rest on the same bias line, turned by a 20-unit diode and fed back 1.05 times, so it tracks the stage by construction, and the mirror carries nothing at rest.
+     - regulation bench at the eight crossings, recorded in the crossings record
+     - Input error with no mismatch between -0.31 and -0.007 mV at every crossing; output error at most 0.234 % (fs, 1.98 V, 100 C), mostly load regulation at 100 C; five samples give at most 0.461 %.
+   * - 15
+     - Margins under 0.3 dB, 0.15 us and 8 mV on rejection, wake-up and undershoot, which extraction threatens.
+     - high
+     - Follower widened from 2000 to 3000 um with C_G from 40 to 60 pF, and the kick's delay cut (see finding 20).
+     - rejection, wakeup and undershoot rows on the extracted core, every corner
+     - Rejection 28.71 dB at ff (schematic 28.7), wake-up 3.38 us at ss (schematic 3.36), undershoot 144.7 mV at ff (schematic 138.5). The schematic met the aims of 27 dB, 4.6 us and 140 mV; extraction took 6.2 mV of undershoot, so 144.7 mV misses the 140 mV aim while meeting the 150 mV limit. Mismatch spreads below.
+   * - 16
+     - Every resistor is res_high_po of W = 1 um, which the kit's generator cannot draw, so LVS of the drawn core would fail.
+     - high
+     - Every resistor of the core, divider and enable block is the kit's 1.41 um cell, sky130_fd_pr__res_high_po_1p41, resized for the same value.
+     - ``signoff run signoff/core.toml`` (lvs, drc) and its layout fault
+     - LVS: 73 devices and 10 ports match. DRC: no violation in either deck. The layout fault (one flying capacitor's top plate on the wrong pump node) is caught by lvs.
+   * - 17
+     - After the 5 Ohm overload is released, VOUT reached 1.97 V at ss and 1.98 V for about 0.5 us.
+     - low
+     - Reported as a datasheet figure beside the load step's release overshoot.
+     - ``vout_max_after_overload_v`` of the function bench, ``release_overshoot_mv`` of the load-step bench
+     - Highest VOUT after the overload 1.80 V at tt, 1.70 V at ss, 1.53 V at ff. Release overshoot of the 10 to 1 mA step 124.8 mV at tt, 108.3 mV at ss, 143.2 mV at ff.
+   * - 19
+     - The budget's sigma rests on ten samples, which bound it only loosely.
+     - high
+     - The budget checks the ten-sample output sigma against the chi-square interval and the root-sum-square of the amplifier's and divider's sampled sigma; ``make mismatch`` runs 100 samples at the worst corner.
+     - ``make budget``, ``make mismatch``
+     - At ff and 1.70 V: ten samples 0.194 %, 100 samples 0.263 % (95 % interval 0.231 to 0.305 %), inside the ten-sample interval of 0.133 to 0.354 %. The budget at ff with the 100-sample mean and sigma would be 1.0 + 0.080 + 3 x 0.263 = 1.87 %. The input error's sigma is 0.129 % from ten samples and 0.195 % from 100. The divider's and amplifier's sampled sigma (0.256 %) lie inside the ten-sample interval at every corner. The budget takes its sigma lines from sampled runs only; no line is computed from the kit's mismatch coefficients.
+   * - 20
+     - Shrinking the kick's rest delays it, and growing its devices slows its mirror.
+     - high
+     - The common-gate stage's rest is subtracted at the mirror input by the tracked 1.05 source, so the fast mirror carries nothing at rest. The load step at ff was run with every kick change.
+     - undershoot row at ff, with every kick change
+     - On the schematic at ff: 145.1 mV with the first cut's rest, 159.5 mV with the mirror off at rest, then 154.3, 149.1, 147.3 and 145.4 mV as the mirror was shortened, the threshold set to 1.05, the common-gate device made smaller and the stage's rest set to 7.5 uA, and 138.5 mV with the wider follower. 144.7 mV on the extracted core.
+   * - 21
+     - A wider follower raises Cgd, which costs rejection, and restoring it with C_G costs wake-up.
+     - medium
+     - Width and C_G were changed together (3000 um with 60 pF) and the three rows run together. No slew boost was built, since wake-up at ss kept 1.6 us of margin.
+     - undershoot, rejection and wakeup rows at every corner
+     - On the schematic after the change: undershoot 138.5 mV at ff, rejection 28.7 dB at ff, wake-up 3.36 us at ss. Extracted: 144.7 mV, 28.71 dB, 3.38 us.
+   * - 22
+     - The quiescent aim of 250 uA leaves nothing for extraction, since each pF switched at 10 MHz costs 18 uA.
+     - medium
+     - Aim at 240 uA on the schematic; flying capacitors' metal3 bottom plates on the driven side over field with no shield.
+     - quiescent row, extracted
+     - 235.8 uA at tt on the schematic, 249.4 uA extracted: met with 0.6 uA to spare. The extraction gives the pump's bottom-plate nodes 592 and 613 fF and its top-plate nodes 515 and 534 fF. Not mended: a smaller pump would lower VBOOST, which the crossings already put under the core's own bound.
+
+Mismatch spreads, extracted core
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Five samples at each row's worst corner, on commit 3297d54:
+
+- ``signoff sim signoff/echora.toml rejection --corner ff --samples 5 --at vdd=1.70``: nominal 28.71 dB, samples 28.56 to 28.90 dB (sigma 0.15 dB); at 5 MHz nominal 26.31 dB, samples 26.25 to 26.41 dB (sigma 0.07 dB). An earlier run without ``--at vdd=1.70`` sampled at ff's own 1.98 V and read 32.5 to 32.8 dB; those figures are not the row's.
+- ``signoff sim signoff/echora.toml wakeup --corner ss --samples 5``: nominal 3.384 us, samples 3.345 to 3.404 us (sigma 0.022 us).
+- ``signoff sim signoff/echora.toml load_step --corner ff --samples 5``: nominal 144.74 mV, samples 144.07 to 145.23 mV (sigma 0.54 mV); release overshoot 143.07 to 143.31 mV.
+- ``make mismatch JOBS=6`` (100 samples of the regulation bench at ff and 1.70 V): output error sigma 0.263 % at 1 and 10 mA, means +0.013 % and -0.080 %; worst sample 0.752 % (sample 71).

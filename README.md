@@ -20,7 +20,7 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
 
 | Block | Schematic | What it holds |
 |---|---|---|
-| echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST |
+| echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST, drawn by `layout/echora_core.tcl` |
 | echora_pass | `xschem/echora_pass.sch` | follower of W/L 3000/0.5, 60 pF gate capacitor, well diodes |
 | echora_divider | `xschem/echora_divider.sch` | 2:1 res_high_po divider, 17.5 kOhm arms |
 | echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at VIN/9, gate pull-down, 5 kOhm output discharge, gate clamp |
@@ -30,28 +30,35 @@ The top level `spice/echora.spice` is written by hand, and the block netlists in
 
 ## Results
 
-Every figure below is from the schematic netlists, not from an extracted layout. Each comes from `signoff sim signoff/echora.toml BENCH --corner CORNER`, run on commit 7752609 at the tt, ss and ff corners one bench at a time, and the accuracy row from the same command with `--samples 10` (ten mismatch samples at each corner and input). The measured column gives the worst corner.
+Two runs give every figure below. Run S is the sign-off of the whole regulator, `signoff run signoff/echora.toml -j 6`, on the files of commit 3297d54: every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other four blocks from their schematic netlists, at tt, ss and ff, and the accuracy rows with ten mismatch samples at each corner and input. Its verdict was SIGNOFF OPEN, with only the model's row open. Run C is the core's own sign-off, `signoff run signoff/core.toml -j 6`, on commit 38beaf6 (SIGNOFF PASS). signoff labels run S's figures "schematic" in its table and `values.csv` and run C's "layout"; run S's note lists the four blocks that it simulates from their schematic netlists, and the core is not among them. The measured column gives the worst corner.
 
-| Row | Limit | Measured | Worst at | Status |
-|---|---|---|---|---|
-| function_tt | at most 3 % | 0.19 % | tt | met |
-| function | at most 3 % | 0.29 % | ff | met |
-| gate_clamp | at most 1.6 V | 1.29 V | tt | met |
-| accuracy | at most 3 % | 1.60 % | ff, 1.70 V, sample 7 | met, with mismatch |
-| undershoot | at most 150 mV | 141.9 mV | ff | met on the schematic, while the row asks for the extracted core, which is not drawn yet |
-| wakeup | at most 5 us | 4.85 us | ss | met |
-| rejection | at least 26 dB | 26.3 dB | ff | met |
-| phase_margin | at least 45 deg | 86.6 deg | ss, 10 mA | met |
-| quiescent | at most 250 uA | 235 uA | tt | met |
-| powerdown | at most 40 uA | 29.3 uA | ff | met |
-| startup | at most 3 % | 0.13 % | tt | met |
-| model_undershoot | at most 20 % | none | | not built yet |
-| rejection_5mhz (stretch) | at least 20 dB | 29.2 dB | ff | met |
-| ripple (stretch) | at most 3 mV | 1.45 mV | ff | met |
-| oxide_stress (own row) | at most 1.8 V | 1.74 V | ss, 1.98 V | met |
-| phase_margin_no_load (own row) | at least 45 deg | 81.7 deg | ff | met |
+| Row | Limit | Measured | Worst at | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 3 % | 0.001 % | tt | extracted core | S | met |
+| function | at most 3 % | 0.103 % | ff | extracted core | S | met |
+| gate_clamp | at most 1.6 V | 1.20 V | tt | extracted core | S | met |
+| accuracy | at most 3 % | 0.46 % | ss, 1.98 V, sample 8 | extracted core | S | met, with mismatch |
+| undershoot | at most 150 mV | 144.7 mV | ff | extracted core | S | met |
+| wakeup | at most 5 us | 3.38 us | ss | extracted core | S | met |
+| rejection | at least 26 dB | 28.7 dB | ff, 1.70 V | extracted core | S | met |
+| phase_margin | at least 45 deg | 83.9 deg | ff, 1 mA | extracted core | S | met |
+| quiescent | at most 250 uA | 249.4 uA | tt | extracted core | S | met, 0.6 uA to spare |
+| powerdown | at most 40 uA | 35.8 uA | ff | extracted core | S | met |
+| startup | at most 3 % | 0.019 % | ff | extracted core | S | met |
+| model_undershoot | at most 20 % | none | | model | | not built yet |
+| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | extracted core | S | met |
+| ripple (stretch) | at most 3 mV | 0.23 mV | ff | extracted core | S | met |
+| oxide_stress (own row) | at most 1.8 V | 1.74 V | ss, 1.98 V | extracted core | S | met |
+| phase_margin_no_load (own row) | at least 45 deg | 58.6 deg | ff | extracted core | S | met |
+| output_error_1ma (own row) | within ±2 % | +0.63 % | ss, 1.98 V | extracted core | S | met, mean and three sigma |
+| output_error_10ma (own row) | within ±2 % | -0.69 % | ff, 1.70 V | extracted core | S | met, mean and three sigma |
+| input_error (own row) | within ±1.5 % | +0.42 % | ss, 1.98 V | extracted core | S | met, mean and three sigma |
+| divider_ratio (own row) | within ±0.9 % | +0.72 % | ss | divider schematic | S | met, mean and three sigma |
+| vboost (core row) | at least 2.9 V | 3.03 V | ss | extracted core | C | met |
+| DRC, both decks | no violation | none | | layout | C | met |
+| LVS | match | 73 devices, 10 ports | | layout | C | met |
 
-The margins are thin for rejection at ff (0.3 dB), wake-up at ss (0.15 us) and quiescent current (15 uA). The loop crosses over near 0.4 MHz, well below the plan's 1.3 MHz, because the gate kick loads the gate like a 40 pF capacitor for small signals. The kick's fast local loop gives back most of the rejection that the lower crossover costs. `signoff/pending` lists what is not built yet: the core's layout, the pump model and its row, the error budget, the datasheet and two of the three planted faults.
+The untrimmed error budget from run S's values (`make budget`) is 1.61 % at tt, 1.63 % at ss and 1.69 % at ff against 3 %. The highest VOUT after a 5 Ohm overload is released is 1.80 V at tt, 1.70 V at ss and 1.53 V at ff, and the overshoot when the 10 mA step is released is 143.2 mV at ff; both are datasheet figures, not rows. The quiescent current has almost no margin left on the extracted core: the schematic reads 235.8 uA, and the pump's bottom and top plates gain about 0.5 to 0.6 pF each. The crossings of the specification's ranges are in `doc/crossings.md`: every row is met there, and the core's own VBOOST bound misses at two cold crossings with the passives low, which `signoff/pending` lists. `signoff/pending` also lists the pump model and its row, the datasheet and the fault that must move a model figure.
 
 ## Running it
 
@@ -69,7 +76,9 @@ The tests of the Python measurements:
 make test
 ```
 
-Both install numpy, scipy, pytest and matplotlib first. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`.
+Both install numpy, scipy, pytest and matplotlib first. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
+
+Longer runs, outside CI: `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges); `JOBS=N` sets their cores. `make layout-png` redraws `doc/echora_core_layout.png`.
 
 ## Notes on the kit models
 
@@ -81,8 +90,9 @@ The combined sky130 diode models carry series terms of 600e-12 and 900e-12 that 
 |---|---|
 | `xschem/` | block sources, generated schematics and symbols, and their generator |
 | `spice/` | generated block netlists and the hand-written top level |
-| `benches/` | one ngspice deck per row, with the shared sources |
-| `echora/` | Python measurements called as the benches' post steps |
-| `signoff/` | configuration, locked limits and the pending list |
+| `benches/` | one ngspice deck per row, with the shared sources, and the crossings configuration |
+| `echora/` | Python measurements called as the benches' post steps, and the error budget |
+| `layout/` | the Magic Tcl script that draws the core from the kit's device generators |
+| `signoff/` | configurations of the whole regulator and of the drawn core, locked limits and the pending list |
 | `tests/` | pytest of the measurements, their inputs, and the planted faults |
-| `doc/` | review findings and failure notes |
+| `doc/` | review findings, crossings, failure notes and the layout picture with its script |
