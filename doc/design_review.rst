@@ -154,7 +154,7 @@ Figures after the second stage come from the extracted core (Magic, capacitance 
      - medium
      - Aim at 240 uA on the schematic; flying capacitors' metal3 bottom plates on the driven side over field with no shield.
      - quiescent row, extracted
-     - 235.8 uA at tt on the schematic, 249.4 uA extracted: met with 0.6 uA to spare. The extraction gives the pump's bottom-plate nodes 592 and 613 fF and its top-plate nodes 515 and 534 fF. Not mended: a smaller pump would lower VBOOST, which the crossings already put under the core's own bound.
+     - 235.8 uA at tt on the schematic, 249.4 uA extracted: met with 0.6 uA to spare. In the extracted netlist the pump's bottom plates carry 97 and 107 fF to ground and each top plate about 45 fF to ground and VBOOST, while 458 and 461 fF lie between each top and bottom plate, in parallel with the flying capacitor; the rest of the 13.6 uA rise has not been traced to a node. Not mended: a smaller pump would lower VBOOST, which the crossings already put under the core's own bound.
 
 Mismatch spreads, extracted core
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

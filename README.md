@@ -58,7 +58,7 @@ Two runs give every figure below. Run S is the sign-off of the whole regulator, 
 | DRC, both decks | no violation | none | | layout | C | met |
 | LVS | match | 73 devices, 10 ports | | layout | C | met |
 
-The untrimmed error budget from run S's values (`make budget`) is 1.61 % at tt, 1.63 % at ss and 1.69 % at ff against 3 %. The highest VOUT after a 5 Ohm overload is released is 1.80 V at tt, 1.70 V at ss and 1.53 V at ff, and the overshoot when the 10 mA step is released is 143.2 mV at ff; both are datasheet figures, not rows. The quiescent current has almost no margin left on the extracted core: the schematic reads 235.8 uA, and the pump's bottom and top plates gain about 0.5 to 0.6 pF each. The crossings of the specification's ranges are in `doc/crossings.md`: every row is met there, and the core's own VBOOST bound misses at two cold crossings with the passives low, which `signoff/pending` lists. `signoff/pending` also lists the pump model and its row, the datasheet and the fault that must move a model figure.
+The untrimmed error budget from run S's values (`make budget`) is 1.61 % at tt, 1.63 % at ss and 1.69 % at ff against 3 %. The highest VOUT after a 5 Ohm overload is released is 1.80 V at tt, 1.70 V at ss and 1.53 V at ff, and the overshoot when the 10 mA step is released is 143.2 mV at ff; both are datasheet figures, not rows. The quiescent current has almost no margin left on the extracted core: the schematic reads 235.8 uA. In run S's extracted netlist the pump's bottom plates carry 97 and 107 fF to ground, and each top plate about 45 fF to ground and VBOOST. A further 458 and 461 fF lies between each top and bottom plate, in parallel with its flying capacitor. The rest of the 13.6 uA rise has not been traced to a node. The crossings of the specification's ranges are in `doc/crossings.md`: every row is met there, and the core's own VBOOST bound misses at two cold crossings with the passives low, which `signoff/pending` lists. `signoff/pending` also lists the pump model and its row, the datasheet and the fault that must move a model figure.
 
 ## Running it
 
