@@ -43,3 +43,6 @@ Once the follower was widened to 3000 um, the start-up bench at ss (`signoff sim
 
 ## Kick current read as zero on the extracted core
 Once every bench simulated the extracted core, the regulation bench still printed the current into GATE at rest from the kick's output device by its schematic name. The extracted netlist names its devices by number, so ngspice found no such device and the measurement read 0 uA with no error, leaving only the clamp's share in the printed figure. The bench now prints the clamp's current at rest alone, under its own name. The kick's mirror rests off by construction, and any current it does put into GATE shows in the input error that the error budget reads.
+
+## Divider fault no longer applied
+When the resistors moved to the kit's 1.41 um cells, the planted divider fault's patch still named the old resistor lines. The sign-off's fault check then failed: the patch could not be applied, and the fault was never simulated. The patch is now made against the divider as it stands, and the sign-off of `signoff/echora.toml` reads it as caught by function_tt again.
