@@ -8,14 +8,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap
-SOURCES := $(wildcard xschem/src/*.cir)
-BLOCKS := $(notdir $(SOURCES:.cir=))
+BLOCKS := echora_pass echora_divider echora_output_cap
+SOURCES := $(BLOCKS:%=xschem/src/%.cir)
+DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core
 
-.PHONY: all python-deps schematics netlists check-netlists signoff test main layout layout-png clean budget mismatch crossings
+.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise
 
 all: netlists
 
-# schematics and symbols from the block sources
+# typed-out schematics and symbols from their block sources, the drawn ones are left as they are
 schematics: $(SOURCES) xschem/generate.py
 	$(PYTHON) xschem/generate.py $(BLOCKS)
 
@@ -30,11 +31,11 @@ netlists: schematics
 	  test -s spice/$$cell.spice || { echo "xschem wrote no netlist for $$cell"; exit 1; }; \
 	done
 
-# committed netlists against fresh ones, comment lines aside
+# committed netlists against fresh ones, comment lines aside, then the drawn blocks against their references
 check-netlists:
 	rm -rf build/netlist-check && mkdir -p build/netlist-check
 	cp spice/*.spice build/netlist-check/
-	cp xschem/*.sch xschem/*.sym build/netlist-check/
+	for block in $(BLOCKS); do cp xschem/$$block.sch xschem/$$block.sym build/netlist-check/ || exit 1; done
 	$(MAKE) netlists
 	for file in build/netlist-check/*.sch build/netlist-check/*.sym; do \
 	  cmp -s $$file xschem/$$(basename $$file) || { echo "schematic $$(basename $$file) differs from its source"; exit 1; }; \
@@ -43,6 +44,27 @@ check-netlists:
 	  diff <(grep -v '^\*' $$file) <(grep -v '^\*' spice/$$(basename $$file)) >/dev/null || \
 	    { echo "netlist $$(basename $$file) differs from its schematic"; exit 1; }; \
 	done
+	$(MAKE) compare-netlists
+
+# netlists of the drawn blocks against those typed out before, comments, line breaks and instance order aside
+compare-netlists: netlists
+	$(PYTHON) xschem/compare_netlists.py spice tests/cases/netlists echora_core echora_enable
+
+# pictures of the drawn schematics for the documents, from xschem's SVG export because its PNG export needs a display
+schematic-png: python-deps
+	mkdir -p build/schematics doc/schematics $(XSCHEM_HOME)/.xschem
+	for cell in $(DRAWN); do \
+	  (cd xschem && HOME=$(XSCHEM_HOME) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	    --svg --plotfile $(CURDIR)/build/schematics/$$cell.svg $$cell.sch) >/dev/null || exit 1; \
+	  $(PYTHON) doc/schematic_png.py build/schematics/$$cell.svg doc/schematics/$$cell.png || exit 1; \
+	done
+
+# averaged pump model, compiled by OpenVAF
+MODEL_OSDI := build/model/echora_pump.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/echora_pump.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # core layout, drawn by Magic from its script
 LAYOUT_GDS := build/layout/echora_core.gds
@@ -92,3 +114,27 @@ crossings: netlists layout
 
 clean:
 	rm -rf build
+
+# datasheet curves from the last whole sign-off run, beside the layout picture of make layout-png
+PLOTS_RUN ?= build/signoff/echora
+datasheet-plots: python-deps
+	$(PYTHON) -m echora.figures $(PLOTS_RUN) --out doc/plots --layout doc/echora_core_layout.png
+
+# rejection from 10 kHz to 50 MHz on the model-assisted circuit at ff and 1.70 V, too long for CI
+SWEEP_RUN := build/sweep
+sweep: python-deps netlists layout model
+	signoff sim signoff/echora.toml model --corner ff --at vdd=1.70 --out $(SWEEP_RUN)/fit
+	$(PYTHON) -m echora.sweep $(SWEEP_RUN)/fit $(SWEEP_RUN) doc/plots/rejection_sweep.png --jobs $(JOBS)
+
+# .ac loop gain on the model-assisted circuit at ff beside the transient loop bench, 1 and 10 mA
+BODE_RUN := build/bode
+bode: python-deps netlists layout model
+	signoff sim signoff/echora.toml model --corner ff --out $(BODE_RUN)/fit
+	signoff sim signoff/echora.toml loop --corner ff --at iload=1e-3,10e-3 -j $(JOBS) --out $(BODE_RUN)/loop
+	$(PYTHON) -m echora.bode $(BODE_RUN)/fit $(BODE_RUN)/loop $(BODE_RUN) doc/plots/bode.png --jobs $(JOBS)
+
+# output noise by .noise on the model-assisted circuit at tt and 10 mA
+NOISE_RUN := build/noise
+noise: python-deps netlists layout model
+	signoff sim signoff/echora.toml model --corner tt --out $(NOISE_RUN)/fit
+	$(PYTHON) -m echora.noise $(NOISE_RUN)/fit $(NOISE_RUN) doc/plots/noise.png

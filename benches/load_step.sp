@@ -15,6 +15,9 @@ ISTEP vout 0 PWL(0 0 7u 0 7.01u 9m 11u 9m 11.01u 0)
 set num_threads=1
 save v(vout) v(xdut.xopen.gate)
 tran 0.2n 13u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout) v(xdut.xopen.gate)
 
 meas tran v_before avg v(vout) from=6u to=7u
 meas tran v_lowest min v(vout) from=7u to=8u

@@ -16,6 +16,7 @@ XDUT vin 0 en clk vref vout fbd x echora_broken
 RLOAD vout 0 {1.4/max(iload, 1e-9)}
 
 * seven tones in series, all whole periods of the last 8 us
+* echora.loop reads the frequencies from these lines, so keep their SIN(0 {injected_...} F) form
 VTIAN x tone1 DC 0 SIN(0 {injected_voltage} 0.125e6)
 VTONE2 tone1 tone2 DC 0 SIN(0 {injected_voltage} 0.25e6)
 VTONE3 tone2 tone3 DC 0 SIN(0 {injected_voltage} 0.5e6)

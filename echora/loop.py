@@ -1,6 +1,8 @@
 """Phase margin from Tian's double injection in two transient runs."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -8,31 +10,79 @@ from echora.lockin import phasor
 from echora.post import folder, run
 from echora.wrdata import MeasurementError, read
 
-TONES = (0.125e6, 0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 4e6)
+DECK_COPY = "run.sp"
 VOLTAGE_AMPLITUDE = 2e-3
 CURRENT_AMPLITUDE = 0.2e-6
 WINDOW = 8e-6
 COLUMNS = ("v(x)", "v(fbd)", "i(vtian)")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+TONE_LINE = re.compile(r"^\s*([vi])\S*\s.*\bsin\s*\(\s*0\s+\{injected_(voltage|current)\}\s+([^\s)]+)\s*\)", re.I)
 
 
-def tone_phasors(time, signal, start, stop):
-    return np.array([phasor(time, signal, frequency, start, stop) for frequency in TONES])
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
-def injection_run(path, current=False):
+def tones(path):
+    """Tone frequencies of the injection sources in a copy of the loop deck."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: the loop deck cannot be read ({error.strerror})") from None
+
+    found = {"voltage": [], "current": []}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if "injected_" not in line.lower() or line.lstrip().startswith("*"):
+            continue
+        match = TONE_LINE.match(line)
+        if not match:
+            if re.search(r"\bsin\s*\(", line, re.I):
+                raise MeasurementError(f"{path}, line {number}: a tone source that cannot be read: {line.strip()}")
+            continue
+        element, kind, value = match.groups()
+        if (element.lower() == "v") != (kind == "voltage"):
+            raise MeasurementError(f"{path}, line {number}: {kind} tone on a {element.upper()} source")
+        try:
+            frequency = spice_number(value)
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: tone frequency {value!r} is not a number") from None
+        if not frequency > 0:
+            raise MeasurementError(f"{path}, line {number}: tone frequency {value} is not positive")
+        found[kind].append(frequency)
+
+    voltage, current = sorted(found["voltage"]), sorted(found["current"])
+    if not voltage and not current:
+        raise MeasurementError(f"{path}: no injection tones found")
+    if len(voltage) != len(current):
+        raise MeasurementError(f"{path}: {len(voltage)} voltage tones but {len(current)} current tones")
+    if not np.allclose(voltage, current, rtol=1e-9, atol=0):
+        raise MeasurementError(f"{path}: the voltage and current tones are at different frequencies")
+    if len(set(voltage)) != len(voltage):
+        raise MeasurementError(f"{path}: a tone frequency appears twice")
+    return tuple(voltage)
+
+
+def tone_phasors(time, signal, start, stop, frequencies):
+    return np.array([phasor(time, signal, frequency, start, stop) for frequency in frequencies])
+
+
+def injection_run(path, frequencies, current=False):
     data = read(path, COLUMNS)
     time = data["time"]
     stop = time[-1]
     start = stop - WINDOW
     try:
-        measured = {column: tone_phasors(time, data[column], start, stop) for column in COLUMNS}
+        measured = {column: tone_phasors(time, data[column], start, stop, frequencies) for column in COLUMNS}
 
         # Lock in the current source's own waveform on the run's time points, so that its
         # interpolation error matches that of the measured columns.
         if current:
-            source = CURRENT_AMPLITUDE * np.sin(2 * np.pi * np.outer(TONES, time))
+            source = CURRENT_AMPLITUDE * np.sin(2 * np.pi * np.outer(frequencies, time))
             measured["source"] = np.array([
-                phasor(time, waveform, frequency, start, stop) for frequency, waveform in zip(TONES, source)
+                phasor(time, waveform, frequency, start, stop) for frequency, waveform in zip(frequencies, source)
             ])
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
@@ -78,20 +128,21 @@ def crossover(frequencies, gain):
     return float(np.exp(log_frequency)), float(180 + crossing_phase)
 
 
-def loop_gain(voltage_path, current_path):
+def loop_gain(voltage_path, current_path, frequencies):
     # voltage run
-    first = injection_run(voltage_path)
+    first = injection_run(voltage_path, frequencies)
     injected = first["v(x)"] - first["v(fbd)"]
     weak = np.flatnonzero(np.abs(injected) < 0.1 * VOLTAGE_AMPLITUDE)
     if weak.size:
+        where = weak[0]
         raise MeasurementError(
-            f"{voltage_path}: v(x) - v(fbd) carries only {abs(injected[weak[0]]):.3g} V at {TONES[weak[0]] / 1e6:g} MHz"
+            f"{voltage_path}: v(x) - v(fbd) carries only {abs(injected[where]):.3g} V at {frequencies[where] / 1e6:g} MHz"
         )
     voltage_x = first["v(x)"] / injected
     current_x = first["i(vtian)"] / injected
 
     # current run
-    second = injection_run(current_path, current=True)
+    second = injection_run(current_path, frequencies, current=True)
     voltage_y = second["v(x)"] / second["source"]
     current_y = second["i(vtian)"] / second["source"]
 
@@ -100,8 +151,9 @@ def loop_gain(voltage_path, current_path):
 
 def measure():
     directory = folder()
-    gain = loop_gain(directory / "loop_v.txt", directory / "loop_i.txt")
-    frequency, margin = crossover(TONES, gain)
+    frequencies = tones(directory / DECK_COPY)
+    gain = loop_gain(directory / "loop_v.txt", directory / "loop_i.txt", frequencies)
+    frequency, margin = crossover(frequencies, gain)
     return {"phase_margin_deg": margin, "crossover_mhz": frequency / 1e6}
 
 

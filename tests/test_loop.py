@@ -1,13 +1,17 @@
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from echora.loop import CURRENT_AMPLITUDE, TONES, crossover, return_ratio
+from echora.loop import CURRENT_AMPLITUDE, crossover, return_ratio, tones
 from echora.wrdata import MeasurementError
 
 VOLTAGE_AMPLITUDE = 2e-3
+DECK = Path(__file__).resolve().parents[1] / "benches/loop.sp"
+TONES = tones(DECK)
 
 
 class Network:
@@ -76,6 +80,8 @@ def runs(network, grid, ripple, stop=10e-6):
 
 
 def write_runs(folder, write, files):
+    # the measurement takes its tones from signoff's copy of the deck in the run folder
+    shutil.copy(DECK, folder / "run.sp")
     for name, columns in files.items():
         write(folder / name, columns)
     return folder
@@ -212,3 +218,84 @@ def test_damaged_input_fails(tmp_path, write, grid, ripple, post, spoil, file, d
     assert result.stdout == ""
     assert file in result.stderr
     assert re.search(message, result.stderr)
+
+
+def test_the_bench_holds_seven_tones_in_whole_periods_of_its_window():
+    assert len(TONES) == 7
+    assert TONES[0] == pytest.approx(0.125e6) and TONES[-1] == pytest.approx(4e6)
+    for frequency in TONES:
+        assert frequency * 8e-6 == pytest.approx(round(frequency * 8e-6), abs=1e-9)
+
+
+def test_tones_follow_the_deck_copy(tmp_path, write, grid, ripple, post, parse):
+    # a deck copy without the 0.25 MHz pair still measures, on the tones that it names
+    folder = write_runs(tmp_path, write, runs(STEADY, grid, ripple))
+    text = (folder / "run.sp").read_text()
+    kept = [line for line in text.splitlines() if not re.match(r"^(VTONE2|ITONE2)\b", line)]
+    (folder / "run.sp").write_text("\n".join(kept) + "\n")
+    assert len(tones(folder / "run.sp")) == 6
+    result = post("loop", folder)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["phase_margin_deg"] == pytest.approx(STEADY.margin()[1], abs=1.0)
+
+
+def test_suffixed_tone_frequencies_are_read(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* loop\n"
+                    "VTIAN x fbd DC 0 SIN(0 {injected_voltage} 250k)\n"
+                    "VTONE2 fbd y DC 0 SIN(0 {injected_voltage} 1meg)\n"
+                    "ITONE1 0 x DC 0 SIN(0 {injected_current} 1MEG)\n"
+                    "ITONE2 0 x DC 0 SIN(0 {injected_current} 0.25e6)\n")
+    assert tones(deck) == pytest.approx((0.25e6, 1e6))
+
+
+def deck_copy(tmp_path, change):
+    lines = DECK.read_text().splitlines()
+    path = tmp_path / "run.sp"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda lines: [line for line in lines if not re.match(r"^[VI](TIAN|TONE)", line)], "no injection tones"),
+        (lambda lines: [line for line in lines if not line.startswith("ITONE3")], "7 voltage tones but 6 current"),
+        (lambda lines: [line for line in lines if not line.startswith("VTONE2")], "6 voltage tones but 7 current"),
+        (lambda lines: [line for line in lines if not line.startswith("ITONE")], "7 voltage tones but 0 current"),
+        (lambda lines: [line.replace("1.5e6", "1,5e6") for line in lines], "not a number"),
+        (lambda lines: [line.replace("0.5e6)", "half)") for line in lines], "not a number"),
+        (lambda lines: [line.replace("{injected_current} 2e6)", "{injected_current} 2e6") for line in lines],
+         "cannot be read"),
+        (lambda lines: [line.replace("ITONE6 0 x DC 0 SIN(0 {injected_current} 2e6)",
+                                     "ITONE6 0 x DC 0 SIN(0 {injected_current} 3e6)") for line in lines],
+         "different frequencies"),
+        (lambda lines: [line.replace("{injected_voltage} 4e6", "{injected_voltage} 2e6")
+                        .replace("{injected_current} 4e6", "{injected_current} 2e6") for line in lines], "twice"),
+        (lambda lines: [line.replace("ITONE1 0 x", "VTONE1 0 x") for line in lines], "current tone on a V source"),
+    ],
+    ids=["none", "current missing", "voltage missing", "no currents", "garbled", "word", "unclosed", "unequal",
+         "repeated", "wrong source"],
+)
+def test_missing_or_garbled_tone_list_fails(tmp_path, change, message):
+    with pytest.raises(MeasurementError, match=message):
+        tones(deck_copy(tmp_path, change))
+
+
+def test_missing_deck_copy_fails_the_bench(tmp_path, write, grid, ripple, post):
+    folder = write_runs(tmp_path, write, runs(STEADY, grid, ripple))
+    (folder / "run.sp").unlink()
+    result = post("loop", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "run.sp" in result.stderr and "cannot be read" in result.stderr
+
+
+def test_garbled_deck_copy_fails_the_bench(tmp_path, write, grid, ripple, post):
+    folder = write_runs(tmp_path, write, runs(STEADY, grid, ripple))
+    text = (folder / "run.sp").read_text().replace("{injected_current} 0.25e6", "{injected_current} 0.2#5e6")
+    (folder / "run.sp").write_text(text)
+    result = post("loop", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "tone" in result.stderr

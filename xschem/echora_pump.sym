@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
+L 4 -100 -60 100 -60 {}
 L 4 -100 60 100 60 {}
-L 4 -100 -20 -100 60 {}
-L 4 100 -20 100 60 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=VIN dir=inout}
-L 4 -120 0 -100 0 {}
-T {VIN} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VIN dir=inout}
+L 4 0 -80 0 -60 {}
+T {VIN} 0 -56 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+L 4 0 80 0 60 {}
+T {VSS} 0 44 0 0 0.2 0.2 {hcenter=true}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=CLK dir=inout}
+L 4 -120 -20 -100 -20 {}
+T {CLK} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ON dir=inout}
 L 4 -120 20 -100 20 {}
-T {VSS} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=CLK dir=inout}
-L 4 -120 40 -100 40 {}
-T {CLK} -95 34 0 0 0.2 0.2 {}
-B 5 117.5 -2.5 122.5 2.5 {name=ON dir=inout}
+T {ON} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VBOOST dir=inout}
 L 4 120 0 100 0 {}
-T {ON} 95 -6 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=VBOOST dir=inout}
-L 4 120 20 100 20 {}
-T {VBOOST} 95 14 0 1 0.2 0.2 {}
-T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {VBOOST} 95 -6 0 1 0.2 0.2 {}
+T {@symname} -100 65 0 0 0.25 0.25 {}
+T {@name} -100 -85 0 0 0.25 0.25 {}

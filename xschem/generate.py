@@ -51,23 +51,19 @@ def device(words, note, path, number):
     first = name[0].upper()
     if first == "C" and len(plain) == 4:
         return dict(name=name, kind="wire", nets=plain[1:3], value=plain[3], params={}, note=note)
-    model = plain[-1]
+    model = plain[-1][len(KIT) + 2:] if plain[-1].startswith(KIT + "__") else ""
     nets = plain[1:-1]
-    if model.startswith(KIT + "__"):
-        model = model[len(KIT) + 2:]
-        if first == "X" and re.match(r"[np]fet", model):
-            kind, count = "mos", 4
-        elif model.startswith("res_"):
-            kind, count = "res", 3
-        elif model.startswith("cap_mim"):
-            kind, count = "cap", 2
-        elif "diode" in model:
-            kind, count = "diode", 2
-        else:
-            sys.exit(f"{path}:{number}: no symbol for {model}")
+    if first == "X" and re.match(r"[np]fet", model):
+        kind, count = "mos", 4
+    elif model.startswith("res_"):
+        kind, count = "res", 3
+    elif model.startswith("cap_mim"):
+        kind, count = "cap", 2
+    elif "diode" in model:
+        kind, count = "diode", 2
     else:
-        kind, count = "block", None
-    if count is not None and len(nets) != count:
+        sys.exit(f"{path}:{number}: no kit symbol for {plain[-1]}")
+    if len(nets) != count:
         sys.exit(f"{path}:{number}: {name} needs {count} nets")
     return dict(name=name, kind=kind, nets=nets, model=model, params=params, note=note)
 
@@ -97,20 +93,13 @@ def attributes(dev):
     if dev["kind"] == "cap":
         return f"name={dev['name']} model={dev['model']} W={p['W']} L={p['L']} MF={p.get('MF', '1')} spiceprefix=X"
     if dev["kind"] == "diode":
-        text = f"name={dev['name']} model={dev['model']} area={p['area']} perim={p['perim']} spiceprefix=X"
-        if "rs_int" in p:
-            # the kit symbol writes area and perim only, so the instance carries its own format
-            text += (f' rs_int={p["rs_int"]} format="@spiceprefix@name @pinlist sky130_fd_pr__@model'
-                     ' area=@area perim=@perim rs_int=@rs_int"')
-        return text
-    if dev["kind"] == "wire":
-        return f"name={dev['name']} value={dev['value']} m=1"
-    return f"name={dev['name']}"
+        return f"name={dev['name']} model={dev['model']} area={p['area']} perim={p['perim']} spiceprefix=X"
+    return f"name={dev['name']} value={dev['value']} m=1"
 
 
 def find_symbol(reference):
     """The symbol file that xschem will load for a reference such as sky130_fd_pr/diode.sym."""
-    for folder in [HERE] + SYMBOL_DIRS:
+    for folder in SYMBOL_DIRS:
         if (folder / reference).exists():
             return folder / reference
     sys.exit(f"no symbol {reference}")
@@ -123,10 +112,8 @@ def placement(dev):
         reference = f"{KIT}/{dev['model']}.sym"
     elif kind == "diode":
         reference = f"{KIT}/diode.sym"
-    elif kind == "wire":
-        reference = "capa.sym"
     else:
-        reference = f"{dev['model']}.sym"
+        reference = "capa.sym"
     return reference, symbol_pins(find_symbol(reference))
 
 
@@ -147,8 +134,6 @@ def schematic(name, ports, devices):
         x = (i % COLUMNS) * PITCH_X
         y = top + (i // COLUMNS) * PITCH_Y
         out.append(f"C {{{sym}}} {x} {y} 0 0 {{{attributes(dev)}}}\n")
-        if dev["kind"] == "block" and len(pins) != len(dev["nets"]):
-            sys.exit(f"{name}: {dev['name']} has {len(dev['nets'])} nets, its symbol {len(pins)} pins")
         for (pin, px, py), net in zip(pins, dev["nets"]):
             count += 1
             out.append(label(x + px, y + py, net, count, px <= 0))
@@ -183,8 +168,6 @@ def main(names):
     for stem in names:
         name, ports, devices = parse(HERE / "src" / f"{stem}.cir")
         (HERE / f"{name}.sym").write_text(symbol(name, ports))
-    for stem in names:
-        name, ports, devices = parse(HERE / "src" / f"{stem}.cir")
         (HERE / f"{name}.sch").write_text(schematic(name, ports, devices))
 
 

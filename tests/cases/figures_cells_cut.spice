@@ -1,0 +1,2 @@
+* The cells of bench wakeup
+* echora_core, extracted by Magic

@@ -26,7 +26,9 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
 | echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at VIN/9, gate pull-down, 5 kOhm output discharge, gate clamp |
 | echora_output_cap | `xschem/echora_output_cap.sch` | 100 pF of cap_mim_m3_1 |
 
-The top level `spice/echora.spice` is written by hand, and the block netlists in `spice/` are generated from the schematics by `make netlists`. The schematics themselves are generated from the block sources in `xschem/src/` by `xschem/generate.py`.
+The top level `spice/echora.spice` is written by hand, and the block netlists in `spice/` are generated from the schematics by `make netlists`. The pump, bias, amplifier, enable block and core are drawn in xschem, and their pictures are in `doc/schematics/` (`make schematic-png`). The three regular blocks (pass device, divider, output capacitor) are typed out from their sources in `xschem/src/` by `xschem/generate.py`. `make compare-netlists`, which CI runs, checks that the drawn blocks still give the netlists that were typed out before they were drawn, comments and instance order aside.
+
+The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF (`make model`). It is a rail of 2·VIN behind an output resistance into a node capacitance, part of which sits across VIN as the connected flying capacitor does, with a first-order rise after ON. The `model` bench fits it from the core's own extracted pump at each corner and runs the load step and the 1 MHz rejection on the regulator with the model in place of the pump and on the transistors.
 
 ## Results
 
@@ -88,8 +90,9 @@ The combined sky130 diode models carry series terms of 600e-12 and 900e-12 that 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | block sources, generated schematics and symbols, and their generator |
+| `xschem/` | drawn schematics, the typed-out blocks' sources and their generator, symbols, and the netlist comparison |
 | `spice/` | generated block netlists and the hand-written top level |
+| `model/` | the averaged pump in Verilog-A |
 | `benches/` | one ngspice deck per row, with the shared sources, and the crossings configuration |
 | `echora/` | Python measurements called as the benches' post steps, and the error budget |
 | `layout/` | the Magic Tcl script that draws the core from the kit's device generators |
