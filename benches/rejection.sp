@@ -15,10 +15,10 @@ RLOAD vout 0 140
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout)
+save v(vin) v(vout) v(xdut.xopen.vboost)
 
 tran 1n 10u 0 5n
-wrdata rejection_1mhz.txt v(vin) v(vout)
+wrdata rejection_1mhz.txt v(vin) v(vout) v(xdut.xopen.vboost)
 
 alterparam tone=5e6
 reset
@@ -26,6 +26,6 @@ reset
 altermod xdut.xopen.xpass.xdpw:diodeint rs=900
 altermod xdut.xopen.xpass.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=900
 tran 1n 10u 0 5n
-wrdata rejection_5mhz.txt v(vin) v(vout)
+wrdata rejection_5mhz.txt v(vin) v(vout) v(xdut.xopen.vboost)
 .endc
 .end

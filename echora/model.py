@@ -12,6 +12,7 @@ from scipy.optimize import brentq, least_squares
 
 from echora.lockin import phasor
 from echora.post import folder, run
+from echora.rejection import WINDOW as REJECTION_WINDOW
 from echora.rejection import rejection_db
 from echora.waveform import average
 from echora.wrdata import MeasurementError, read
@@ -303,12 +304,25 @@ def fit(directory, header, netlist_text):
 
 # comparison
 
+def vboost_ripple(path, frequency):
+    """VBOOST's tone over VIN's in the rejection run's last window."""
+    data = read(path, ["v(vin)", "v(xdut.xopen.vboost)"])
+    time = data["time"]
+    stop = time[-1]
+    start = stop - REJECTION_WINDOW
+    vin = abs(phasor(time, data["v(vin)"], frequency, start, stop))
+    vboost = abs(phasor(time, data["v(xdut.xopen.vboost)"], frequency, start, stop))
+    if vin < 1e-3 or vboost == 0:
+        raise MeasurementError(f"{path}: no tone to compare at {frequency / 1e6:g} MHz")
+    return vboost / vin
+
+
 def compare(directory, header, netlist_text, parameters):
     circuits = {
         "transistors": (netlist_text, False),
         "model": (model_netlist(netlist_text, parameters), True),
     }
-    undershoot, rejection = {}, {}
+    undershoot, rejection, ripple = {}, {}, {}
     for name, (netlist, osdi) in circuits.items():
         values = simulate(directory / f"{name}_load_step", LOAD_STEP_DECK, header, netlist, osdi)
         undershoot[name] = need(values, "undershoot_mv", f"{name} load step")
@@ -316,6 +330,10 @@ def compare(directory, header, netlist_text, parameters):
         simulate(run_folder, REJECTION_DECK, header, netlist, osdi)
         rejection[name] = {
             frequency: rejection_db(run_folder / f"rejection_{frequency}mhz.txt", frequency * 1e6)
+            for frequency in (1, 5)
+        }
+        ripple[name] = {
+            frequency: vboost_ripple(run_folder / f"rejection_{frequency}mhz.txt", frequency * 1e6)
             for frequency in (1, 5)
         }
     if not undershoot["transistors"] > 0:
@@ -330,6 +348,8 @@ def compare(directory, header, netlist_text, parameters):
         "rejection_5mhz_error_db": rejection["model"][5] - rejection["transistors"][5],
         "rejection_5mhz_model_db": rejection["model"][5],
         "rejection_5mhz_transistors_db": rejection["transistors"][5],
+        "vboost_ripple_error_db": 20 * math.log10(ripple["model"][1] / ripple["transistors"][1]),
+        "vboost_ripple_5mhz_error_db": 20 * math.log10(ripple["model"][5] / ripple["transistors"][5]),
     }
 
 

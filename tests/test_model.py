@@ -168,3 +168,29 @@ def test_the_bench_fails_without_its_netlist(tmp_path, post):
     assert result.returncode == 1
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert result.stdout == ""
+
+
+def ripple_record(grid, ratio, frequency=1e6, stop=6e-6):
+    time = grid(stop, seed=3)
+    vin = 1.70 + 0.02 * np.sin(2 * np.pi * frequency * time)
+    vboost = 3.2 + ratio * 0.02 * np.sin(2 * np.pi * frequency * time - 0.4)
+    return {"time": time, "v(vin)": vin, "v(vout)": 1.4 + 0 * time, "v(xdut.xopen.vboost)": vboost}
+
+
+def test_vboost_ripple_ratio(tmp_path, write, grid):
+    from echora.model import vboost_ripple
+
+    path = write(tmp_path / "rejection_1mhz.txt", ripple_record(grid, 0.6))
+    assert vboost_ripple(path, 1e6) == pytest.approx(0.6, rel=1e-3)
+    path = write(tmp_path / "rejection_5mhz.txt", ripple_record(grid, 0.3, frequency=5e6))
+    assert vboost_ripple(path, 5e6) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_vboost_ripple_needs_its_column(tmp_path, write, grid):
+    from echora.model import vboost_ripple
+
+    record = ripple_record(grid, 0.6)
+    del record["v(xdut.xopen.vboost)"]
+    path = write(tmp_path / "rejection_1mhz.txt", record)
+    with pytest.raises(MeasurementError):
+        vboost_ripple(path, 1e6)
