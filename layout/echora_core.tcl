@@ -19,8 +19,8 @@ set wide {VSS 2.0 VBOOST 2.0 VIN 2.0}
 # column is {name cap w l units top bottom}, the resistor {name res L a b body}.
 
 set caprow {
-    {XPUMP.XCF1 cap 32 32 5 FLY1 PLATE1}
-    {XPUMP.XCF2 cap 32 32 5 FLY2 PLATE2}
+    {XPUMP.XCF1 cap 32 32 7 FLY1 PLATE1}
+    {XPUMP.XCF2 cap 32 32 7 FLY2 PLATE2}
     {XPUMP.XCR.1 cap 30 30 4 VBOOST VSS}
     {XPUMP.XCR.2 cap 30 30 4 VBOOST VSS}
     {XPUMP.XCR.3 cap 30 30 3 VBOOST VSS}
@@ -143,7 +143,7 @@ set amp_nmirror [interleave xDBBACDDBx VSS \
 
 set amp_tail {
     {XAMP.XM0 p 56 4 28 TAIL VBP VBOOST VBOOST}
-    {XAMP.XMKP p 4 4 2 KV VBP VBOOST VBOOST}
+    {XAMP.XMKP p 2 4 1 KV VBP VBOOST VBOOST}
 }
 set amp_cascode {
     {XAMP.XM11 p 48 1 12 L VCP T1 VBOOST}
@@ -154,22 +154,22 @@ set amp_cascode {
 }
 
 # Every device on KD sits in this row to keep KD on one short track, off the
-# spine. The 21 to 20 source pair is cut into units of seven and five fingers,
+# spine. The 21 to 10 source pair is cut into units of seven and five fingers,
 # mirror-symmetric with XMKI in the middle.
 set amp_kick [concat {
     {XAMP.XMD2 p 1 0.5 1 KD ON_H VBOOST VBOOST}
     {XAMP.XMK  p 20 0.5 5 GATE KD VBOOST VBOOST}
     {XAMP.XMKD p 2 0.5 1 KD KD VBOOST VBOOST}
     {XAMP.XMKC n 30 0.5 3 KD KV KS VSS}
-} [interleave xABABABAx VBOOST \
-    {XAMP.XMKJ p 40 4 20 KT KT VBOOST VBOOST} \
+} [interleave xBABABx VBOOST \
+    {XAMP.XMKJ p 20 4 10 KT KT VBOOST VBOOST} \
     {XAMP.XMKI p 42 4 21 KD KT VBOOST VBOOST}]]
 
 # stage sink and its copy, one finger a unit
-set amp_kick_sink [concat [interleave xABBAABBAABBAx VSS \
+set amp_kick_sink [concat [interleave xAABABABAAx VSS \
     {XAMP.XMKS n 24 8 6 KS VBN VSS VSS} \
-    {XAMP.XMKT n 24 8 6 KT VBN VSS VSS}] {
-    {XAMP.XMKB n 2 8 1 KV KV VSS VSS}
+    {XAMP.XMKT n 12 8 3 KT VBN VSS VSS}] {
+    {XAMP.XMKB n 1 8 1 KV KV VSS VSS}
 }]
 
 # row name, devices, centred on the pump axis or packed from the left

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {two units for the
+T {one unit for the
 common-gate bias} 230 -324 0 0 0.2 0.2 {}
 T {diode at the current density
 of the cascode bias MN4} 230 156 0 0 0.2 0.2 {}
@@ -20,12 +20,12 @@ T {power-down: turns
 the kick mirror off} 870 -324 0 0 0.2 0.2 {}
 T {4 pF, 0.56 pC
 for a 140 mV fall} 985 40 0 0 0.2 0.2 {}
-T {21 units against MKJ's 20: 1.05
-times the stage's rest, so the
-diode stays off over skew and
-mismatch yet KD moves little
-before it conducts} 1150 -335 0 0 0.2 0.2 {}
-T {20 units, turns that
+T {21 units against MKJ's 10 on a
+half copy: 1.05 times the stage's
+rest, so the diode stays off over
+skew and mismatch yet KD moves
+little before it conducts} 1150 -335 0 0 0.2 0.2 {}
+T {10 units, turns that
 copy toward VBOOST} 1370 -324 0 0 0.2 0.2 {}
 T {W/L 60 stays near weak inversion
 to about 20 uA, so its current grows
@@ -36,11 +36,11 @@ T {six bias units at twice the
 unit's length and width, 7.5 uA:
 the stage's rest, the base of
 its exponential} 1090 156 0 1 0.2 0.2 {}
-T {a copy of MKS, so the source
-above the mirror follows the
-stage's rest by construction} 1370 156 0 0 0.2 0.2 {}
+T {half of MKS at its finger width,
+so the source above the mirror
+follows the stage's rest by construction} 1370 156 0 0 0.2 0.2 {}
 T {gate kick} 0 -640 0 0 0.3 0.3 {}
-T {A common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source M10. A slow source, a copy of the stage's rest turned up by 1.05,
+T {A common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source M10. A slow source, a half copy of the stage's rest turned up by 2.1,
 feeds the mirror input more than the stage takes, so at rest the mirror diode is off and the kick puts no current, and no spread, into GATE.
 A fall of VOUT lifts the stage's current above that source within a few mV and turns the mirror on, and a rise of VOUT in wake-up turns it further off.} 0 -605 0 0 0.2 0.2 {}
 T {tail and input pairs} 1540 -520 0 0 0.3 0.3 {}
@@ -87,8 +87,8 @@ C {iopin.sym} -200 0 0 1 {name=p8 lab=VREF}
 C {iopin.sym} -200 60 0 1 {name=p9 lab=FB}
 C {iopin.sym} -200 120 0 1 {name=p10 lab=VOUT}
 C {iopin.sym} 3360 -170 0 0 {name=p11 lab=GATE}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -360 0 0 {name=MKP W=4 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 120 0 0 {name=MKB W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -360 0 0 {name=MKP W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 120 0 0 {name=MKB W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 180 -360 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -10 0 0 {name=CKV model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_wire.sym} 160 -40 0 0 {name=l2 sig_type=std_logic lab=KV}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 820 -360 0 0 {name=l5 sig_type=std_logic lab=ON_H}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=42 L=4 nf=21 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -100 0 0 {name=MKC W=30 L=0.5 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 120 0 1 {name=MKS W=24 L=8 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -360 0 0 {name=MKJ W=40 L=4 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 120 0 0 {name=MKT W=24 L=8 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -360 0 0 {name=MKJ W=20 L=4 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 120 0 0 {name=MKT W=12 L=8 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 1230 120 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_wire.sym} 1250 -360 0 0 {name=l7 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 1200 -100 0 1 {name=l8 sig_type=std_logic lab=VSS}

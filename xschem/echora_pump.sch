@@ -61,7 +61,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 110 0 0 {name=MS3 W=6 L=0.5 nf=1 mult=1 
 C {lab_wire.sym} 1140 -120 0 0 {name=l7 sig_type=std_logic lab=CLKQ}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -320 0 0 {name=MD2 W=48 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 110 0 0 {name=MD1 W=24 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CF1 model=cap_mim_m3_1 W=32 L=32 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CF1 model=cap_mim_m3_1 W=32 L=32 MF=7 spiceprefix=X}
 C {lab_wire.sym} 1420 -120 0 0 {name=l8 sig_type=std_logic lab=PLATE1}
 C {lab_wire.sym} 1640 -230 0 0 {name=l9 sig_type=std_logic lab=FLY1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 -320 0 0 {name=MP1 W=48 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 2100 -60 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -320 0 0 {name=l12 sig_type=std_logic lab=FLY2}
 C {lab_pin.sym} 1720 -60 0 0 {name=l13 sig_type=std_logic lab=FLY2}
 C {lab_pin.sym} 1760 40 0 0 {name=l14 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -150 0 0 {name=CF2 model=cap_mim_m3_1 W=32 L=32 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -150 0 0 {name=CF2 model=cap_mim_m3_1 W=32 L=32 MF=7 spiceprefix=X}
 C {lab_wire.sym} 2120 -230 0 0 {name=l15 sig_type=std_logic lab=FLY2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -320 0 1 {name=MD4 W=48 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 110 0 1 {name=MD3 W=24 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
