@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep one row for each finding of the plan's design review (1 to 9), for each case of the second review (10 to 12), and for each finding of the review of the first cut that the second stage answers (13 to 17 and 19 to 22; 18 and 23 belong to the next stage). In the first table the first-cut figures are from the schematic netlists at commit 7752609, each from ``signoff sim signoff/echora.toml BENCH --corner CORNER``, and none is from an extracted layout.
+We keep one row for each finding of the plan's design review (1 to 9), for each case of the second review (10 to 12), and for each finding of the review of the first cut that the second stage answers (13 to 17 and 19 to 22). Findings 18 and 23 are answered by the third stage, and the last table gives every finding's figure after it. In the first table the first-cut figures are from the schematic netlists at commit 7752609, each from ``signoff sim signoff/echora.toml BENCH --corner CORNER``, and none is from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +165,110 @@ Five samples at each row's worst corner, on commit 3297d54:
 - ``signoff sim signoff/echora.toml wakeup --corner ss --samples 5``: nominal 3.384 us, samples 3.345 to 3.404 us (sigma 0.022 us).
 - ``signoff sim signoff/echora.toml load_step --corner ff --samples 5``: nominal 144.74 mV, samples 144.07 to 145.23 mV (sigma 0.54 mV); release overshoot 143.07 to 143.31 mV.
 - ``make mismatch JOBS=6`` (100 samples of the regulation bench at ff and 1.70 V): output error sigma 0.263 % at 1 and 10 mA, means +0.013 % and -0.080 %; worst sample 0.752 % (sample 71).
+
+Third stage
+-----------
+
+The third stage drew the leaf schematics, built the averaged pump model, and resized the pump and the kick's replica branches so that VBOOST holds the core's own bound at every crossing. Figures come from run D, ``signoff run signoff/echora.toml -j 6`` on commit 0a6ca3e (SIGNOFF PASS, the model bench included), and run C, ``signoff run signoff/core.toml -j 2`` on the same commit (SIGNOFF PASS), both on the extracted core with the other blocks from their schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - After the third stage
+   * - 18
+     - The leaf schematics were typed out as a grid of devices joined by labels, which no designer can read as a circuit.
+     - medium
+     - The pump, bias, amplifier, enable block and core are drawn in xschem with signal flow left to right, supplies at the top, local nets as wires and the reason for each size beside its device, and the drawings are their source. The pass device, divider and output capacitor stay typed out by the short generator.
+     - ``make compare-netlists`` inside ``make check-netlists`` in CI, against the netlists typed out before the drawing (the reference carries the later resizing), and lvs of the core
+     - Both netlists match their references, comments, line breaks and instance order aside. LVS matches 73 devices and 10 ports (run C). A broken copy (VCN and VCP swapped at the amplifier) fails the comparison.
+   * - 23
+     - A rail of 2·VIN less I·R_out has a flat response to VIN, while the transistor pump passes VIN through the connected flying capacitor, so the model's VBOOST ripple read 1.4 to 2.6 dB high at 1 MHz and 9 to 11 dB high at 5 MHz.
+     - medium
+     - The model has R_out into a node capacitance, a fitted part of which sits across VIN. The model bench fits it from 0.5 and 2 MHz VIN tones on the pump alone at each corner, prints the 1 MHz rejection error and VBOOST's ripple error on the whole regulator beside the undershoot error, and the sweep labels its points above 5 MHz as outside the model.
+     - model_undershoot row at every corner, the model bench's printed errors, ``make sweep``
+     - Fitted feedthrough 0.14 at tt, 0 at ss (its lower bound) and 0.18 at ff, below the plan's 0.34, with a tone fit residual of 0.02 to 0.06. VBOOST's ripple on the whole regulator, model less transistors, is -0.06, -0.30 and +0.08 dB at 1 MHz and +0.15, +0.80 and +0.57 dB at 5 MHz at tt, ss and ff. The undershoot error is 0.07, 0.02 and 0.15 % against 20 %, and the 1 MHz rejection error of VOUT at most 0.001 dB. The sweep (``make sweep JOBS=2`` on commit 0a6ca3e) labels its three points above 5 MHz as outside the model, and agrees with the transistors within 0.01 dB at 1 and 5 MHz.
+
+Every finding after the third stage:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 60 12
+
+   * - #
+     - Figure after the third stage
+     - Run
+   * - 1
+     - Rejection at 1 MHz and 1.70 V: 29.46 dB at tt, 30.19 dB at ss, 28.76 dB at ff.
+     - D
+   * - 2
+     - Wake-up 1.84 us at tt, 2.66 us at ss, 1.34 us at ff.
+     - D
+   * - 3
+     - Undershoot 127.0 mV at tt, 111.3 mV at ss, 144.1 mV at ff; GATE falls 11.5 to 12.8 mV at the edge.
+     - D
+   * - 4
+     - Accuracy 0.73 % (ff, 1.70 V, sample 9); input error, mean and three sigma, within -0.96 and +0.94 %.
+     - D
+   * - 5
+     - Gate clamp 1.23 V at tt, 1.19 V at ss, 1.01 V at ff, with the overload case.
+     - D
+   * - 6
+     - Thin-oxide stress at 1.98 V 1.74 V at worst (ss); power-down current 35.8 uA at ff.
+     - D
+   * - 7
+     - Lowest VOUT in the function bench 1.7 mV at tt, -0.06 mV at ss, 29.8 mV at ff.
+     - D
+   * - 8
+     - Phase margin at no load 62.4 deg at tt, 67.5 deg at ss, 58.5 deg at ff.
+     - D
+   * - 9
+     - Phase margin by the transient Tian injections 83.9 deg at worst (ff, 1 mA). The .ac Tian run on the averaged pump with its clock held (``make bode JOBS=2`` on commit 0a6ca3e) gives 84.1 deg at 1 mA and 85.6 deg at 10 mA at ff, against 83.9 and 85.5 deg from the transient tones.
+     - D, bode
+   * - 10
+     - The oxide_stress row reads 1.74 V at worst (ss, 1.98 V).
+     - D
+   * - 11
+     - Error budget 2.03 % at worst (ff) against 3 %.
+     - D
+   * - 12
+     - Wake-up 2.66 us at ss.
+     - D
+   * - 13
+     - Error budget 1.94 % at tt, 1.96 % at ss, 2.03 % at ff, within the goal of 2.7 %. The ten-sample output sigma rose from 0.19 to 0.31 % with the resizing, since the flat extracted netlist's devices draw their mismatch in a new order once the device count changes.
+     - D
+   * - 14
+     - At the eight crossings (``make crossings JOBS=6`` on commit 0a6ca3e) the input error with no mismatch lies between -0.30 and -0.001 mV, and the nominal output error is at most 0.231 % (fs_hot_high), mostly load regulation at 100 C.
+     - crossings
+   * - 15
+     - Rejection 28.76 dB, wake-up 2.66 us, undershoot 144.1 mV, each at its worst corner.
+     - D
+   * - 16
+     - DRC clean in both decks, LVS 73 devices and 10 ports; both core faults caught.
+     - C
+   * - 17
+     - Highest VOUT after the overload 1.80 V at tt, 1.70 V at ss, 1.56 V at ff; release overshoot 124.8, 108.3 and 143.2 mV.
+     - D
+   * - 18
+     - Netlists of the drawn blocks equal their references; LVS matches.
+     - C, CI
+   * - 19
+     - Ten-sample output sigma at ff and 1.70 V 0.30 %, inside its interval (0.21 to 0.55 %). The 100-sample run (0.263 %, commit 3297d54) was made before the resizing and not repeated.
+     - D
+   * - 20
+     - Undershoot at ff 144.1 mV.
+     - D
+   * - 21
+     - Undershoot 144.1 mV, rejection 28.76 dB and wake-up 2.66 us together, after the pump and kick resizing too.
+     - D
+   * - 22
+     - Quiescent current 245.0 uA at tt against 250 uA (229.0 uA on the schematic).
+     - D
+   * - 23
+     - VBOOST's ripple on the whole regulator within 0.3 dB of the transistors at 1 MHz and 0.8 dB at 5 MHz; undershoot error at most 0.15 %.
+     - D, sweep

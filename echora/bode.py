@@ -12,7 +12,7 @@ from matplotlib.figure import Figure
 from echora.loop import DECK_COPY, crossover, loop_gain, return_ratio, tones
 from echora.model import simulate
 from echora.sweep import fit_folder, header_facts
-from echora.wrdata import MeasurementError, canonical
+from echora.wrdata import MeasurementError, canonical, number_rows, numbered_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/bode.sp"
@@ -28,16 +28,7 @@ AC_CURRENT = 1.0
 
 def read_ac(path, columns):
     """Complex columns of a wrdata file from an .ac run: frequency, then each vector as real and imaginary."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
-    numbered = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not numbered:
-        raise MeasurementError(f"{path}: file is empty")
+    numbered = numbered_lines(path)
 
     names = numbered[0][1].split()
     if names[0].lower() != "frequency":
@@ -51,18 +42,7 @@ def read_ac(path, columns):
     if len(pairs) != (len(names) - 1) // 2:
         raise MeasurementError(f"{path}: a column appears twice")
 
-    rows = []
-    for number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
+    data = number_rows(path, numbered, len(names))
     bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
     if bad.size:
         raise MeasurementError(f"{path}, line {numbered[1 + bad[0]][0]}: a value is not finite")

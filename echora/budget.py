@@ -19,6 +19,8 @@ from pathlib import Path
 
 from scipy.stats import chi2
 
+from echora.wrdata import text_of
+
 LIMIT = 3.0
 GOAL = 2.7
 REFERENCE = 1.0
@@ -108,12 +110,7 @@ def _where(text, row, number):
 def read(path):
     """Spreads of the budget's rows, keyed by (row, corner, vdd); vdd is None for the divider."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise BudgetError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BudgetError(f"{path}: cannot be read ({error})") from None
+    text = text_of(path, BudgetError, "utf-8")
 
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != HEADER:

@@ -17,7 +17,7 @@ from echora import budget
 from echora.budget import BudgetError
 from echora.wakeup import BAND, FINAL_WINDOW, rising_edge, wake_time
 from echora.waveform import average, window
-from echora.wrdata import MeasurementError, read
+from echora.wrdata import MeasurementError, read, text_of
 
 RUN = "build/signoff/echora"
 PLOTS = "doc/plots"
@@ -81,12 +81,7 @@ def bench_folders(run, bench, corners=None):
 def netlist(folder):
     """Blocks that a run simulated from their layout and from their schematics, read from its cells.spice."""
     path = Path(folder) / "cells.spice"
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise FigureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise FigureError(f"{path}: cannot be read ({error})") from None
+    text = text_of(path, FigureError, "utf-8")
 
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     extracted, schematic = {}, []

@@ -10,7 +10,7 @@ from matplotlib.figure import Figure
 
 from echora.model import logical_lines, simulate
 from echora.sweep import fit_folder, header_facts
-from echora.wrdata import MeasurementError
+from echora.wrdata import MeasurementError, number_rows, numbered_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/noise.sp"
@@ -27,34 +27,14 @@ DIVIDER_TOLERANCE = 0.15
 
 def read_density(path):
     """Columns of a noise1 plot written by wrdata with sqrnoise, in V^2/Hz, by vector name."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
-    numbered = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not numbered:
-        raise MeasurementError(f"{path}: file is empty")
+    numbered = numbered_lines(path)
 
     names = numbered[0][1].split()
     if names[0].lower() != "frequency":
         raise MeasurementError(f"{path}: first column is {names[0]!r}, not frequency")
     if TOTAL not in names:
         raise MeasurementError(f"{path}: no column {TOTAL}")
-    rows = []
-    for number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
+    data = number_rows(path, numbered, len(names))
 
     # wrdata repeats the scale as a vector of its own
     columns = {}

@@ -17,11 +17,11 @@ WINDOW = 2e-6
 SMALLEST_INPUT = 1e-4
 
 
-def rejection_db(path, frequency):
+def rejection_db(path, frequency, window=WINDOW):
     data = read(path, ["v(vin)", "v(vout)"])
     time = data["time"]
     stop = time[-1]
-    start = stop - WINDOW
+    start = stop - window
     try:
         ripple_in = abs(phasor(time, data["v(vin)"], frequency, start, stop))
         ripple_out = abs(phasor(time, data["v(vout)"], frequency, start, stop))

@@ -10,10 +10,9 @@ from pathlib import Path
 
 from matplotlib.figure import Figure
 
-from echora.lockin import phasor
 from echora.model import printed, simulate
-from echora.rejection import SMALLEST_INPUT
-from echora.wrdata import MeasurementError, read
+from echora.rejection import rejection_db
+from echora.wrdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/sweep.sp"
@@ -56,20 +55,7 @@ def point_name(frequency):
 
 
 def point_rejection(path, frequency, periods):
-    data = read(path, ["v(vin)", "v(vout)"])
-    time = data["time"]
-    stop = time[-1]
-    start = stop - periods / frequency
-    try:
-        ripple_in = abs(phasor(time, data["v(vin)"], frequency, start, stop))
-        ripple_out = abs(phasor(time, data["v(vout)"], frequency, start, stop))
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if ripple_in < SMALLEST_INPUT:
-        raise MeasurementError(f"{path}: v(vin) carries only {ripple_in:.3g} V at {label(frequency)}")
-    if ripple_out == 0:
-        raise MeasurementError(f"{path}: v(vout) carries nothing at {label(frequency)}")
-    return 20 * math.log10(ripple_in / ripple_out)
+    return rejection_db(path, frequency, periods / frequency)
 
 
 # fit run

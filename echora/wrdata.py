@@ -20,26 +20,47 @@ def canonical(name):
     return name
 
 
-def _lines(path):
+def text_of(path, error=MeasurementError, encoding="ascii"):
+    """A whole file as text, or the given error saying why it cannot be had."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="ascii")
+        return path.read_text(encoding=encoding)
     except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
-    numbered = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error_text:
+        raise error(f"{path}: cannot be read ({error_text})") from None
+
+
+def numbered_lines(path):
+    """Non-blank lines with their numbers, the first being the header."""
+    numbered = [(number, line) for number, line in enumerate(text_of(path).splitlines(), start=1) if line.strip()]
     if not numbered:
         raise MeasurementError(f"{path}: file is empty")
     return numbered
 
 
+def number_rows(path, numbered, width):
+    """The lines after the header as an array of numbers, each exactly as wide as the header."""
+    rows = []
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasurementError(f"{path}, line {number}: {len(fields)} fields where the header has {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    return np.array(rows)
+
+
 def header(path):
-    return _lines(path)[0][1].split()
+    return numbered_lines(path)[0][1].split()
 
 
 def read(path, columns):
-    numbered = _lines(path)
+    numbered = numbered_lines(path)
     names = numbered[0][1].split()
     if canonical(names[0]) != "time":
         raise MeasurementError(f"{path}: first column is {names[0]!r}, not time")
@@ -56,18 +77,7 @@ def read(path, columns):
         index[column] = hits[0]
 
     # rows
-    rows = []
-    for number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}, line {number}: not a row of numbers") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
+    data = number_rows(path, numbered, len(names))
     lines = np.array([number for number, _ in numbered[1:]])
 
     # values

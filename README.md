@@ -32,35 +32,29 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-Two runs give every figure below. Run S is the sign-off of the whole regulator, `signoff run signoff/echora.toml -j 6`, on the files of commit 3297d54: every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other four blocks from their schematic netlists, at tt, ss and ff, and the accuracy rows with ten mismatch samples at each corner and input. Its verdict was SIGNOFF OPEN, with only the model's row open. Run C is the core's own sign-off, `signoff run signoff/core.toml -j 6`, on commit 38beaf6 (SIGNOFF PASS). signoff labels run S's figures "schematic" in its table and `values.csv` and run C's "layout"; run S's note lists the four blocks that it simulates from their schematic netlists, and the core is not among them. The measured column gives the worst corner.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run D, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 6` on commit 0a6ca3e, SIGNOFF PASS), and run C, the core's own (`signoff run signoff/core.toml -j 2` on the same commit, SIGNOFF PASS). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other four blocks from their schematic netlists. signoff labels run D's figures "schematic" because of those four blocks.
 
-| Row | Limit | Measured | Worst at | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at most 3 % | 0.001 % | tt | extracted core | S | met |
-| function | at most 3 % | 0.103 % | ff | extracted core | S | met |
-| gate_clamp | at most 1.6 V | 1.20 V | tt | extracted core | S | met |
-| accuracy | at most 3 % | 0.46 % | ss, 1.98 V, sample 8 | extracted core | S | met, with mismatch |
-| undershoot | at most 150 mV | 144.7 mV | ff | extracted core | S | met |
-| wakeup | at most 5 us | 3.38 us | ss | extracted core | S | met |
-| rejection | at least 26 dB | 28.7 dB | ff, 1.70 V | extracted core | S | met |
-| phase_margin | at least 45 deg | 83.9 deg | ff, 1 mA | extracted core | S | met |
-| quiescent | at most 250 uA | 249.4 uA | tt | extracted core | S | met, 0.6 uA to spare |
-| powerdown | at most 40 uA | 35.8 uA | ff | extracted core | S | met |
-| startup | at most 3 % | 0.019 % | ff | extracted core | S | met |
-| model_undershoot | at most 20 % | none | | model | | not built yet |
-| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | extracted core | S | met |
-| ripple (stretch) | at most 3 mV | 0.23 mV | ff | extracted core | S | met |
-| oxide_stress (own row) | at most 1.8 V | 1.74 V | ss, 1.98 V | extracted core | S | met |
-| phase_margin_no_load (own row) | at least 45 deg | 58.6 deg | ff | extracted core | S | met |
-| output_error_1ma (own row) | within ±2 % | +0.63 % | ss, 1.98 V | extracted core | S | met, mean and three sigma |
-| output_error_10ma (own row) | within ±2 % | -0.69 % | ff, 1.70 V | extracted core | S | met, mean and three sigma |
-| input_error (own row) | within ±1.5 % | +0.42 % | ss, 1.98 V | extracted core | S | met, mean and three sigma |
-| divider_ratio (own row) | within ±0.9 % | +0.72 % | ss | divider schematic | S | met, mean and three sigma |
-| vboost (core row) | at least 2.9 V | 3.03 V | ss | extracted core | C | met |
-| DRC, both decks | no violation | none | | layout | C | met |
-| LVS | match | 73 devices, 10 ports | | layout | C | met |
+| Row | Limit | Worst | At | Run |
+|---|---|---|---|---|
+| function_tt | at most 3 % | 0.001 % | tt | D |
+| function | at most 3 % | 0.100 % | ff | D |
+| gate_clamp | at most 1.6 V | 1.23 V | tt | D |
+| accuracy | at most 3 % | 0.73 % | ff, 1.70 V, sample 9 | D |
+| undershoot | at most 150 mV | 144.1 mV | ff | D |
+| wakeup | at most 5 us | 2.66 us | ss | D |
+| rejection | at least 26 dB | 28.8 dB | ff, 1.70 V | D |
+| phase_margin | at least 45 deg | 83.9 deg | ff, 1 mA | D |
+| quiescent | at most 250 uA | 245.0 uA | tt | D |
+| powerdown | at most 40 uA | 35.8 uA | ff | D |
+| startup | at most 3 % | 0.017 % | ff | D |
+| model_undershoot | at most 20 % | 0.15 % | ff | D |
+| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | D |
+| ripple (stretch) | at most 3 mV | 0.19 mV | ff | D |
+| own rows (oxide stress, no-load margin, signed errors, divider) | see the datasheet | all met | | D |
+| vboost (core) | at least 2.9 V | 3.12 V | ss | C |
+| DRC and LVS (core) | clean, match | clean, 73 devices and 10 ports | | C |
 
-The untrimmed error budget from run S's values (`make budget`) is 1.61 % at tt, 1.63 % at ss and 1.69 % at ff against 3 %. The highest VOUT after a 5 Ohm overload is released is 1.80 V at tt, 1.70 V at ss and 1.53 V at ff, and the overshoot when the 10 mA step is released is 143.2 mV at ff; both are datasheet figures, not rows. The quiescent current has almost no margin left on the extracted core: the schematic reads 235.8 uA. In run S's extracted netlist the pump's bottom plates carry 97 and 107 fF to ground, and each top plate about 45 fF to ground and VBOOST. A further 458 and 461 fF lies between each top and bottom plate, in parallel with its flying capacitor. The rest of the 13.6 uA rise has not been traced to a node. The crossings of the specification's ranges are in `doc/crossings.md`: every row is met there, and the core's own VBOOST bound misses at two cold crossings with the passives low, which `signoff/pending` lists. `signoff/pending` also lists the pump model and its row, the datasheet and the fault that must move a model figure.
+The untrimmed error budget (`make budget` on run D) is 2.03 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss.
 
 ## Running it
 
@@ -78,9 +72,9 @@ The tests of the Python measurements:
 make test
 ```
 
-Both install numpy, scipy, pytest and matplotlib first. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
+Both install numpy, scipy, pytest and matplotlib first. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), compiles the pump model (`make model`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
 
-Longer runs, outside CI: `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges); `JOBS=N` sets their cores. `make layout-png` redraws `doc/echora_core_layout.png`.
+Longer runs, outside CI: `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), and `make sweep`, `make bode` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain and output noise on the regulator with the averaged pump); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
 
 ## Notes on the kit models
 
@@ -98,4 +92,4 @@ The combined sky130 diode models carry series terms of 600e-12 and 900e-12 that 
 | `layout/` | the Magic Tcl script that draws the core from the kit's device generators |
 | `signoff/` | configurations of the whole regulator and of the drawn core, locked limits and the pending list |
 | `tests/` | pytest of the measurements, their inputs, and the planted faults |
-| `doc/` | review findings, crossings, failure notes and the layout picture with its script |
+| `doc/` | the datasheet with its curves, the schematics and layout pictures with their scripts, review findings, crossings and failure notes |

@@ -46,3 +46,23 @@ Once every bench simulated the extracted core, the regulation bench still printe
 
 ## Divider fault no longer applied
 When the resistors moved to the kit's 1.41 um cells, the planted divider fault's patch still named the old resistor lines. The sign-off's fault check then failed: the patch could not be applied, and the fault was never simulated. The patch is now made against the divider as it stands, and the sign-off of `signoff/echora.toml` reads it as caught by function_tt again.
+
+## Pump cut stopped on wiring capacitance
+The model bench cuts the pump out of the extracted core by its nets: every element on a pump net (xpump_*, CLK, ON or VIN) goes to the pump, and the reservoir goes with it. Its first cut stopped on `Cw121 VOUT xpump_fly1`, one of several wiring capacitors of 0.1 to 0.3 fF that Magic extracts between a flying-capacitor node and an amplifier net (6.1 fF in all at tt). The averaged pump has no inner nets to couple from, so each such capacitor is now cut in two, each half to VSS on its own side, and a transistor between the pump and the amplifier still stops the cut.
+
+## First pump fault was caught by no row
+The first pump fault we planted cut the reservoir to two of its eleven units, in the schematic and in the layout. On the core of the time (five-unit flying capacitors) LVS matched and the model bench at ss fitted 7.5 pF of node capacitance against 21.7 pF, but the core's vboost row still read 2.93 V at ss against 2.9 V, and the ripple bench 0.56 mV at ff against 3 mV. After the flying capacitors grew to seven units it reads 3.03 V and 0.46 mV (9.3 pF fitted against 24.5 pF). It stays in `tests/faults/` as a listed miss in `signoff/pending`. The fault entry gives both flying capacitors three units instead, which the vboost row catches (2.74 V at ss on today's core) and which moves the fitted output resistance at ss from 3.05 to 20.1 kOhm. Two units collapsed VBOOST to 1.9 V at ss on the five-unit core, which no longer tests the model.
+
+## Bode script took a repeated parameter for two
+The first `make bode` run failed in its Python step, because signoff's copy of the loop deck repeats `.param iload` after `.endc`, and the reader took the second copy for a conflicting value. It now accepts a repeated identical value and still fails on two different ones.
+
+## VBOOST under the core's bound at two cold crossings
+At the crossings ss_passives_low and ff_cold_low (ss and ff, 1.70 V, -40 C, passives low) the lowest VBOOST read 2.782 and 2.858 V against the core's own bound of 2.9 V, while every row of the specification was met. The pump's output resistance is mostly 1/(2 f C_fly), and the quiescent current had 0.6 uA to spare, so three changes were tried on a copy, each on the extracted core with `signoff sim benches/crossings.toml core_vboost --corner CROSSING` and `signoff sim signoff/echora.toml quiescent --corner tt`:
+
+| Attempt | Change | VBOOST, ss_passives_low / ff_cold_low | Quiescent at tt |
+|---|---|---|---|
+| 1 | flying capacitors of six units in place of five | 2.910 / 2.927 V | 252.71 uA, over 250 |
+| 2 | attempt 1, with the kick's replica XMKT and its diode XMKJ at half current (XMKI at 21 units then gives 2.1 times the half copy, the same 1.05 of the stage's rest) | 2.930 / 2.941 V | 245.10 uA |
+| 3 | attempt 2, with seven units and the common-gate bias branch XMKP and XMKB at half current, at the same current density | 2.985 / 2.995 V | 245.05 uA |
+
+The third was kept. On the copy it read 28.76 dB of rejection at ff and 1.70 V, 2.66 us of wake-up at ss and 144.1 mV of undershoot at ff, and LVS matched. The core grew 12.6 % in area, since the flying capacitors stand 67 um taller. On the schematic at ss_passives_low, doubling the cross-coupled switches or the plate drivers did not help (2.819 and 2.820 V against 2.833 V, for 7 and 13 uA more at tt), and a reservoir of 16 units in place of 11 read 2.783 V.
