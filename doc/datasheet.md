@@ -35,34 +35,34 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 | D | `signoff run signoff/echora.toml -j 6` | commit 0a6ca3e | SIGNOFF PASS |
 | C | `signoff run signoff/core.toml -j 2 --out build/core-run` | commit 0a6ca3e | SIGNOFF PASS |
 
-signoff marks run D's figures "on the schematic" because four blocks are schematics; its notes name them, and the core is not among them. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
+signoff marks run D's figures "on the schematic" because four blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
 
-| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Run |
-|---|---|---|---|---|---|---|
-| Function, typical corner | at most 3 % | 0.001 % | 0.001 % | tt | 3.0 % | D |
-| Function, every corner | at most 3 % | 0.001 % | 0.100 % | ff | 2.9 % | D |
-| Gate clamp, gate above output | at most 1.6 V | 1.23 V | 1.23 V | tt | 0.37 V | D |
-| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | | 0.73 % | ff, 1.70 V, sample 9 | 2.27 % | D |
-| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 127.0 mV | 144.1 mV | ff | 5.9 mV | D |
-| Wake-up to 2 % at 5 mA | at most 5 us | 1.84 us | 2.66 us | ss | 2.34 us | D |
-| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 29.5 dB | 28.8 dB | ff | 2.8 dB | D |
-| Phase margin at 1 and 10 mA | at least 45 deg | 84.8 deg | 83.9 deg | ff, 1 mA | 38.9 deg | D |
-| Quiescent current, no load, pump included | at most 250 uA | 245.0 uA | 245.0 uA | tt | 5.0 uA | D |
-| Power-down input current | at most 40 uA | | 35.8 uA | ff | 4.2 uA | D |
-| Start-up with EN held high, slow input ramp | at most 3 % | 0.001 % | 0.017 % | ff | 2.98 % | D |
-| Model undershoot against the transistors | at most 20 % | 0.07 % | 0.15 % | ff | 19.8 % | D |
-| Rejection at 5 MHz (stretch) | at least 20 dB | 27.7 dB | 26.3 dB | ff | 6.3 dB | D |
-| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.11 mV | 0.19 mV | ff | 2.81 mV | D |
-| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.74 V | 1.74 V | ss | 0.06 V | D |
-| Phase margin at no load (own row) | at least 45 deg | 62.4 deg | 58.5 deg | ff | 13.5 deg | D |
-| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | | -0.96 % | ss, 1.70 V | 1.04 % | D |
-| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | | -1.03 % | ff, 1.70 V | 0.97 % | D |
-| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | | -0.96 % | ss, 1.70 V | 0.54 % | D |
-| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | | +0.72 % | ss | 0.18 % | D |
-| Error budget, untrimmed (`make budget`) | at most 3 % | 1.94 % | 2.03 % | ff | 0.97 % | D |
-| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.19 V | 3.12 V | ss | 0.22 V | C |
-| DRC, both decks | no violation | | none | | | C |
-| LVS | match | | 73 devices, 10 ports | | | C |
+| Row | Limit | Typical (tt) | Worst | Worst at | Margin | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| Function, typical corner | at most 3 % | 0.001 % | 0.001 % | tt | 3.0 % | extracted core | D |
+| Function, every corner | at most 3 % | 0.001 % | 0.100 % | ff | 2.9 % | extracted core | D |
+| Gate clamp, gate above output | at most 1.6 V | 1.23 V | 1.23 V | tt | 0.37 V | extracted core | D |
+| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | 0.61 % | 0.73 % | ff, 1.70 V, sample 9 | 2.27 % | extracted core | D |
+| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 127.0 mV | 144.1 mV | ff | 5.9 mV | extracted core | D |
+| Wake-up to 2 % at 5 mA | at most 5 us | 1.84 us | 2.66 us | ss | 2.34 us | extracted core | D |
+| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 29.5 dB | 28.8 dB | ff | 2.8 dB | extracted core | D |
+| Phase margin at 1 and 10 mA | at least 45 deg | 84.8 deg | 83.9 deg | ff, 1 mA | 38.9 deg | extracted core | D |
+| Quiescent current, no load, pump included | at most 250 uA | 245.0 uA | 245.0 uA | tt | 5.0 uA | extracted core | D |
+| Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 35.8 uA | ff | 4.2 uA | extracted core | D |
+| Start-up with EN held high, slow input ramp | at most 3 % | 0.001 % | 0.017 % | ff | 2.98 % | extracted core | D |
+| Model undershoot against the transistors | at most 20 % | 0.07 % | 0.15 % | ff | 19.8 % | model and extracted core | D |
+| Rejection at 5 MHz (stretch) | at least 20 dB | 27.7 dB | 26.3 dB | ff | 6.3 dB | extracted core | D |
+| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.11 mV | 0.19 mV | ff | 2.81 mV | extracted core | D |
+| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.74 V | 1.74 V | ss | 0.06 V | extracted core | D |
+| Phase margin at no load (own row) | at least 45 deg | 62.4 deg | 58.5 deg | ff | 13.5 deg | extracted core | D |
+| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | -0.94 % | -0.96 % | ss, 1.70 V | 1.04 % | extracted core | D |
+| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | -0.94 % | -1.03 % | ff, 1.70 V | 0.97 % | extracted core | D |
+| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | -0.94 % | -0.96 % | ss, 1.70 V | 0.54 % | extracted core | D |
+| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.72 % | +0.72 % | ss | 0.18 % | divider schematic | D |
+| Error budget, untrimmed (`make budget`) | at most 3 % | 1.94 % | 2.03 % | ff | 0.97 % | extracted core | D |
+| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.19 V | 3.12 V | ss | 0.22 V | extracted core alone | C |
+| DRC, both decks | no violation | | none | | | layout | C |
+| LVS | match | | 73 devices, 10 ports | | | layout | C |
 
 The quiescent current reads 245.0 uA on the extracted core and 229.0 uA on the schematic (`signoff sim signoff/echora.toml quiescent --corner tt --schematic` on commit 0a6ca3e). The flying capacitors were enlarged from five to seven units and the kick's replica and bias branches halved, so that VBOOST holds the core's own 2.9 V bound at the cold crossings with the passives low, and the halved branches paid for the larger plates. The accuracy rows read a wider spread since that change (output sigma 0.31 % from ten samples, against 0.19 % before). The sampled devices of the flat extracted netlist are drawn in a new order when its device count changes, so ten samples move with it.
 
