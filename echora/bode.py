@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from echora.loop import DECK_COPY, crossover, loop_gain, return_ratio, tones
+from echora.loop import DECK_COPY, crossover, injected_voltage, loop_gain, return_ratio, tones
 from echora.model import simulate
 from echora.sweep import fit_folder, header_facts
-from echora.wrdata import MeasurementError, canonical, number_rows, numbered_lines
+from echora.wrdata import MeasurementError, canonical, number_rows, numbered_lines, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/bode.sp"
@@ -67,13 +67,7 @@ def ac_loop_gain(voltage_path, current_path):
     if frequency.shape != other.shape or not np.allclose(frequency, other, rtol=1e-9, atol=0):
         raise MeasurementError(f"{voltage_path} and {current_path} are not at the same frequencies")
 
-    injected = first["v(x)"] - first["v(fbd)"]
-    weak = np.flatnonzero(np.abs(injected) < 0.1 * AC_VOLTAGE)
-    if weak.size:
-        where = weak[0]
-        raise MeasurementError(
-            f"{voltage_path}: v(x) - v(fbd) carries only {abs(injected[where]):.3g} V at {frequency[where]:.4g} Hz"
-        )
+    injected = injected_voltage(first, voltage_path, AC_VOLTAGE, frequency)
     gain = return_ratio(first["v(x)"] / injected, first["i(vtian)"] / injected,
                         second["v(x)"] / AC_CURRENT, second["i(vtian)"] / AC_CURRENT)
     return frequency, gain
@@ -90,10 +84,7 @@ def load_name(iload):
 # transient bench
 
 def read_iload(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+    text = text_of(path, MeasurementError, "utf-8")
     # signoff's copy repeats its parameters after the deck, so the same value may appear twice
     found = {float(value) for value in re.findall(r"^\.param\s+iload\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)}
     if len(found) != 1:
@@ -256,7 +247,7 @@ def main(argv=None):
     try:
         run_folder = fit_folder(arguments.fit)
         facts = header_facts(run_folder / "header.spice")
-        netlist = (run_folder / "model.spice").read_text()
+        netlist = text_of(run_folder / "model.spice", MeasurementError, "utf-8")
         runs = transient_runs(arguments.loop)
     except (MeasurementError, OSError) as error:
         print(f"echora.bode: {error}", file=sys.stderr)

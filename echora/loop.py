@@ -2,13 +2,12 @@
 
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from echora.lockin import phasor
 from echora.post import folder, run
-from echora.wrdata import MeasurementError, read
+from echora.wrdata import MeasurementError, read, text_of
 
 DECK_COPY = "run.sp"
 VOLTAGE_AMPLITUDE = 2e-3
@@ -28,10 +27,7 @@ def spice_number(text):
 
 def tones(path):
     """Tone frequencies of the injection sources in a copy of the loop deck."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: the loop deck cannot be read ({error.strerror})") from None
+    text = text_of(path, MeasurementError, "utf-8")
 
     found = {"voltage": [], "current": []}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -128,16 +124,22 @@ def crossover(frequencies, gain):
     return float(np.exp(log_frequency)), float(180 + crossing_phase)
 
 
-def loop_gain(voltage_path, current_path, frequencies):
-    # voltage run
-    first = injection_run(voltage_path, frequencies)
-    injected = first["v(x)"] - first["v(fbd)"]
-    weak = np.flatnonzero(np.abs(injected) < 0.1 * VOLTAGE_AMPLITUDE)
+def injected_voltage(run, path, amplitude, frequencies):
+    """v(x) - v(fbd) of the voltage-injection run, which must carry a tenth of the source or more."""
+    injected = run["v(x)"] - run["v(fbd)"]
+    weak = np.flatnonzero(np.abs(injected) < 0.1 * amplitude)
     if weak.size:
         where = weak[0]
         raise MeasurementError(
-            f"{voltage_path}: v(x) - v(fbd) carries only {abs(injected[where]):.3g} V at {frequencies[where] / 1e6:g} MHz"
+            f"{path}: v(x) - v(fbd) carries only {abs(injected[where]):.3g} V at {frequencies[where]:.4g} Hz"
         )
+    return injected
+
+
+def loop_gain(voltage_path, current_path, frequencies):
+    # voltage run
+    first = injection_run(voltage_path, frequencies)
+    injected = injected_voltage(first, voltage_path, VOLTAGE_AMPLITUDE, frequencies)
     voltage_x = first["v(x)"] / injected
     current_x = first["i(vtian)"] / injected
 

@@ -15,7 +15,7 @@ from echora.post import folder, run
 from echora.rejection import WINDOW as REJECTION_WINDOW
 from echora.rejection import rejection_db
 from echora.waveform import average
-from echora.wrdata import MeasurementError, read
+from echora.wrdata import MeasurementError, read, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build/model/echora_pump.osdi"
@@ -362,10 +362,7 @@ def measure():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is missing, run make model")
-    try:
-        netlist_text = netlist.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{netlist}: {error}") from None
+    netlist_text = text_of(netlist, MeasurementError, "utf-8")
 
     parameters, figures = fit(directory / "pump", header, netlist_text)
     (directory / "model.spice").write_text(model_netlist(netlist_text, parameters))

@@ -10,7 +10,7 @@ from matplotlib.figure import Figure
 
 from echora.model import logical_lines, simulate
 from echora.sweep import fit_folder, header_facts
-from echora.wrdata import MeasurementError, number_rows, numbered_lines
+from echora.wrdata import MeasurementError, number_rows, numbered_lines, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/noise.sp"
@@ -275,7 +275,7 @@ def main(argv=None):
     try:
         run_folder = fit_folder(arguments.fit)
         facts = header_facts(run_folder / "header.spice")
-        netlist = (run_folder / "model.spice").read_text()
+        netlist = text_of(run_folder / "model.spice", MeasurementError, "utf-8")
         run = out / "run"
         (run / DENSITY).unlink(missing_ok=True)
         values = simulate(run, DECK, (run_folder / "header.spice").resolve(), netlist, osdi=True)

@@ -12,7 +12,7 @@ from matplotlib.figure import Figure
 
 from echora.model import printed, simulate
 from echora.rejection import rejection_db
-from echora.wrdata import MeasurementError
+from echora.wrdata import MeasurementError, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/model/sweep.sp"
@@ -71,10 +71,7 @@ def fit_folder(out):
 
 
 def header_facts(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+    text = text_of(path, MeasurementError, "utf-8")
     corner = re.match(r"\*\s*(\S+)", text)
     vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)
     temp = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", text, re.M | re.I)
@@ -85,10 +82,7 @@ def header_facts(path):
 
 def fit_figures(directory, names):
     path = Path(directory) / "command.log"
-    try:
-        values = printed(path.read_text())
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+    values = printed(text_of(path, MeasurementError, "utf-8"))
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasurementError(f"{path}: the model bench printed no {', '.join(missing)}")
@@ -227,7 +221,7 @@ def main(argv=None):
         run_folder = fit_folder(arguments.fit)
         facts = header_facts(run_folder / "header.spice")
         figures = fit_figures(run_folder, list(TRANSISTOR_FIGURES.values()))
-        netlist = (run_folder / "model.spice").read_text()
+        netlist = text_of(run_folder / "model.spice", MeasurementError, "utf-8")
     except MeasurementError as error:
         print(f"echora.sweep: {error}", file=sys.stderr)
         return 1

@@ -288,7 +288,7 @@ def test_missing_deck_copy_fails_the_bench(tmp_path, write, grid, ripple, post):
     result = post("loop", folder)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "run.sp" in result.stderr and "cannot be read" in result.stderr
+    assert "run.sp: no such file" in result.stderr
 
 
 def test_garbled_deck_copy_fails_the_bench(tmp_path, write, grid, ripple, post):
