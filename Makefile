@@ -12,7 +12,7 @@ BLOCKS := echora_pass echora_divider echora_output_cap
 SOURCES := $(BLOCKS:%=xschem/src/%.cir)
 DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core
 
-.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise
+.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise breakdown
 
 all: netlists
 
@@ -138,3 +138,9 @@ NOISE_RUN := build/noise
 noise: python-deps netlists layout model
 	signoff sim signoff/echora.toml model --corner tt --out $(NOISE_RUN)/fit
 	$(PYTHON) -m echora.noise $(NOISE_RUN)/fit $(NOISE_RUN) doc/plots/noise.png
+
+# supply current by block at no load and in power-down, tt and ff, on the core's schematic
+BREAKDOWN_RUN := build/breakdown
+breakdown: netlists
+	signoff sim benches/breakdown.toml breakdown --corner tt --out $(BREAKDOWN_RUN)/tt
+	signoff sim benches/breakdown.toml breakdown --corner ff --out $(BREAKDOWN_RUN)/ff
