@@ -20,17 +20,20 @@ T {weak cross-coupled
 pull-up, L=1} 750 -134 0 0 0.2 0.2 {}
 T {matched to ML3} 1050 -134 0 0 0.2 0.2 {}
 T {wire load} 1115 96 0 0 0.2 0.2 {}
-T {gate hold, one ninth of VIN} 1200 -330 0 0 0.3 0.3 {}
-T {33 kOhm units, 6.7 uA at 1.98 V,
-RH2 to RH8 the same unit as RH1} 1315 90 0 0 0.2 0.2 {}
 T {opens the divider while
 enabled, so it costs
-nothing then} 1850 146 0 0 0.2 0.2 {}
-T {GATE sits at 0.22 V for a 1.98 V
-input, so the pass device's
-gate-drain oxide sees under 1.8 V} 1860 -25 0 0 0.2 0.2 {}
+nothing then} 1850 296 0 0 0.2 0.2 {}
+T {GATE sits at 2/17 of VIN, 0.23 V
+for a 1.98 V input, so the pass
+device's gate-drain oxide sees
+1.75 V} 1945 0 0 0 0.2 0.2 {}
 T {connects GATE to the hold
 tap in power-down} 1940 -64 0 0 0.2 0.2 {}
+T {gate hold, two seventeenths of VIN} 1200 -330 0 0 0.3 0.3 {}
+T {175 kOhm units, 0.66 uA at 1.98 V, RH2 to
+RH17 the same unit as RH1. Ten times the
+old ladder's resistance, since the held
+gate draws no DC} 1560 -375 0 0 0.2 0.2 {}
 T {fast gate pull-down in power-down, to about
 one threshold, then the hold takes over} 2160 -330 0 0 0.3 0.3 {}
 T {diode-connected, stops near
@@ -40,10 +43,11 @@ T {wire load} 2435 -84 0 0 0.2 0.2 {}
 T {gate clamp} 2660 -330 0 0 0.3 0.3 {}
 T {wire load} 2535 56 0 0 0.2 0.2 {}
 T {output discharge} 2860 84 0 0 0.3 0.3 {}
-T {5 kOhm, 0.5 us against
-the 100 pF output} 2985 146 0 0 0.2 0.2 {}
-T {W/L 20 keeps its drop small
-against the 5 kOhm} 2990 296 0 0 0.2 0.2 {}
+T {50 kOhm, so the pass device's
+leak lifts VOUT a little and cuts
+its own Vgs} 2985 146 0 0 0.2 0.2 {}
+T {W/L 4, its drop is small
+against the 50 kOhm} 2990 296 0 0 0.2 0.2 {}
 T {wire load} 3195 216 0 0 0.2 0.2 {}
 T {50 by 50 um each, 1.6 V at
 25 uA at ss and -40 C} 2830 -125 0 0 0.2 0.2 {}
@@ -75,43 +79,59 @@ C {lab_wire.sym} 800 -80 0 0 {name=l2 sig_type=std_logic lab=OFF_H}
 C {lab_pin.sym} 700 -170 0 0 {name=l3 sig_type=std_logic lab=ON_H}
 C {lab_pin.sym} 1000 170 0 0 {name=l4 sig_type=std_logic lab=OFF}
 C {capa.sym} 1100 60 0 0 {name=C_wire_ON_H value=20f m=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 -190 2 1 {name=RH1 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 -100 2 1 {name=RH2 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 -10 2 1 {name=RH3 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1520 -190 2 1 {name=RH4 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1520 -100 2 1 {name=RH5 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1520 -10 2 1 {name=RH6 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1740 -190 2 1 {name=RH7 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1740 -100 2 1 {name=RH8 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1740 -10 2 1 {name=RH9 L=141.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -190 2 1 {name=RH1 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 2 1 {name=RH2 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -145 0 1 {name=l5 sig_type=std_logic lab=H1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -10 2 1 {name=RH3 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -55 0 1 {name=l6 sig_type=std_logic lab=H2}
-C {lab_wire.sym} 1340 60 0 0 {name=l7 sig_type=std_logic lab=H3}
-C {lab_wire.sym} 1520 -145 0 1 {name=l8 sig_type=std_logic lab=H4}
-C {lab_wire.sym} 1520 -55 0 1 {name=l9 sig_type=std_logic lab=H5}
-C {lab_wire.sym} 1560 60 0 0 {name=l10 sig_type=std_logic lab=H6}
-C {lab_wire.sym} 1740 -145 0 1 {name=l11 sig_type=std_logic lab=H7}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 110 0 0 {name=MH1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_wire.sym} 1835 60 0 0 {name=l12 sig_type=std_logic lab=HOLD_LOW}
-C {lab_pin.sym} 1800 110 0 0 {name=l13 sig_type=std_logic lab=OFF}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 80 2 1 {name=RH4 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1300 35 0 1 {name=l7 sig_type=std_logic lab=H3}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 170 2 1 {name=RH5 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1300 125 0 1 {name=l8 sig_type=std_logic lab=H4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 260 2 1 {name=RH6 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1300 215 0 1 {name=l9 sig_type=std_logic lab=H5}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -190 2 1 {name=RH7 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -100 2 1 {name=RH8 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1520 -145 0 1 {name=l10 sig_type=std_logic lab=H7}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -10 2 1 {name=RH9 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1520 -55 0 1 {name=l11 sig_type=std_logic lab=H8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 2 1 {name=RH10 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1520 35 0 1 {name=l12 sig_type=std_logic lab=H9}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 170 2 1 {name=RH11 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1520 125 0 1 {name=l13 sig_type=std_logic lab=H10}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 2 1 {name=RH12 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1520 215 0 1 {name=l14 sig_type=std_logic lab=H11}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -190 2 1 {name=RH13 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -100 2 1 {name=RH14 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1740 -145 0 1 {name=l15 sig_type=std_logic lab=H13}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -10 2 1 {name=RH15 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1740 -55 0 1 {name=l16 sig_type=std_logic lab=H14}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 80 2 1 {name=RH16 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 170 2 1 {name=RH17 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_wire.sym} 1740 125 0 1 {name=l17 sig_type=std_logic lab=H16}
+C {lab_wire.sym} 1340 320 0 0 {name=l18 sig_type=std_logic lab=H6}
+C {lab_wire.sym} 1560 320 0 0 {name=l19 sig_type=std_logic lab=H12}
+C {lab_wire.sym} 1835 215 0 0 {name=l20 sig_type=std_logic lab=HOLD_LOW}
+C {lab_wire.sym} 1790 35 0 0 {name=l21 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 260 0 0 {name=MH1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1800 260 0 0 {name=l22 sig_type=std_logic lab=OFF}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1910 -100 0 0 {name=MH2 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_wire.sym} 1790 -55 0 0 {name=l14 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1890 -100 0 0 {name=l15 sig_type=std_logic lab=OFF}
-C {lab_pin.sym} 2050 -100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1890 -100 0 0 {name=l23 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 2050 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -60 0 0 {name=MQ1 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 60 0 0 {name=MQ2 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2330 -60 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2220 0 0 0 {name=l18 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2180 60 0 0 {name=l19 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 2330 -60 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2180 60 0 0 {name=l27 sig_type=std_logic lab=OFF}
 C {capa.sym} 2420 -120 0 0 {name=C_wire_GATE value=40f m=1}
 C {sky130_fd_pr/diode.sym} 2720 -100 2 0 {name=DC1 model=diode_pd2nw_05v5 area=2500 perim=200 spiceprefix=X rs_int=600 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
 C {sky130_fd_pr/diode.sym} 2720 20 2 0 {name=DC2 model=diode_pd2nw_05v5 area=2500 perim=200 spiceprefix=X rs_int=600 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
-C {lab_wire.sym} 2640 -40 0 0 {name=l20 sig_type=std_logic lab=CLAMP}
+C {lab_wire.sym} 2640 -40 0 0 {name=l28 sig_type=std_logic lab=CLAMP}
 C {capa.sym} 2520 20 0 0 {name=C_wire_CLAMP value=30f m=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2860 170 2 1 {name=RD L=20.19 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 260 0 0 {name=MD W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_wire.sym} 2975 215 0 0 {name=l21 sig_type=std_logic lab=DISCHARGE}
-C {lab_pin.sym} 2940 260 0 0 {name=l22 sig_type=std_logic lab=OFF}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2860 170 2 1 {name=RD L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 260 0 0 {name=MD W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_wire.sym} 2975 215 0 0 {name=l29 sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 2940 260 0 0 {name=l30 sig_type=std_logic lab=OFF}
 C {capa.sym} 3180 180 0 0 {name=C_wire_VOUT value=30f m=1}
 N -60 -280 1300 -280 {}
 N -60 360 3180 360 {}
@@ -152,40 +172,56 @@ N 1100 0 1100 30 {}
 N 1100 90 1100 360 {}
 N 1280 -190 1260 -190 {}
 N 1280 -100 1260 -100 {}
+N 1300 -160 1300 -130 {}
 N 1280 -10 1260 -10 {}
+N 1300 -70 1300 -40 {}
+N 1280 80 1260 80 {}
+N 1300 20 1300 50 {}
+N 1280 170 1260 170 {}
+N 1300 110 1300 140 {}
+N 1280 260 1260 260 {}
+N 1300 200 1300 230 {}
 N 1260 -190 1260 360 {}
 N 1500 -190 1480 -190 {}
 N 1500 -100 1480 -100 {}
+N 1520 -160 1520 -130 {}
 N 1500 -10 1480 -10 {}
+N 1520 -70 1520 -40 {}
+N 1500 80 1480 80 {}
+N 1520 20 1520 50 {}
+N 1500 170 1480 170 {}
+N 1520 110 1520 140 {}
+N 1500 260 1480 260 {}
+N 1520 200 1520 230 {}
 N 1480 -190 1480 360 {}
 N 1720 -190 1700 -190 {}
 N 1720 -100 1700 -100 {}
+N 1740 -160 1740 -130 {}
 N 1720 -10 1700 -10 {}
+N 1740 -70 1740 -40 {}
+N 1720 80 1700 80 {}
+N 1740 20 1740 50 {}
+N 1720 170 1700 170 {}
+N 1740 110 1740 140 {}
 N 1700 -190 1700 360 {}
 N 1300 -280 1300 -220 {}
-N 1300 -160 1300 -130 {}
-N 1300 -70 1300 -40 {}
-N 1300 20 1300 60 {}
-N 1300 60 1420 60 {}
-N 1420 60 1420 -250 {}
+N 1300 290 1300 320 {}
+N 1300 320 1420 320 {}
+N 1420 320 1420 -250 {}
 N 1420 -250 1520 -250 {}
 N 1520 -250 1520 -220 {}
-N 1520 -160 1520 -130 {}
-N 1520 -70 1520 -40 {}
-N 1520 20 1520 60 {}
-N 1520 60 1640 60 {}
-N 1640 60 1640 -250 {}
+N 1520 290 1520 320 {}
+N 1520 320 1640 320 {}
+N 1640 320 1640 -250 {}
 N 1640 -250 1740 -250 {}
 N 1740 -250 1740 -220 {}
-N 1740 -160 1740 -130 {}
-N 1740 -70 1740 -40 {}
-N 1740 20 1740 60 {}
-N 1740 60 1840 60 {}
-N 1840 60 1840 80 {}
-N 1840 110 1840 140 {}
-N 1840 140 1840 360 {}
-N 1740 -55 1930 -55 {}
-N 1930 -55 1930 -70 {}
+N 1740 200 1740 215 {}
+N 1740 215 1840 215 {}
+N 1840 215 1840 230 {}
+N 1840 260 1840 290 {}
+N 1840 290 1840 360 {}
+N 1740 35 1930 35 {}
+N 1930 35 1930 -70 {}
 N 1930 -100 2050 -100 {}
 N 1930 -130 1930 -180 {}
 N 1930 -180 3280 -180 {}
