@@ -26,9 +26,10 @@ nothing then} 1850 296 0 0 0.2 0.2 {}
 T {GATE sits at 2/17 of VIN, 0.23 V
 for a 1.98 V input, so the pass
 device's gate-drain oxide sees
-1.75 V} 1945 0 0 0 0.2 0.2 {}
-T {connects GATE to the hold
-tap in power-down} 1940 -64 0 0 0.2 0.2 {}
+1.75 V} 1945 20 0 0 0.2 0.2 {}
+T {connects GATE to the hold tap in
+power-down, W/L 20 so that GATE
+follows the fast hold} 1940 -64 0 0 0.2 0.2 {}
 T {gate hold, two seventeenths of VIN} 1200 -330 0 0 0.3 0.3 {}
 T {175 kOhm units, 0.66 uA at 1.98 V, RH2 to
 RH17 the same unit as RH1. Ten times the
@@ -57,6 +58,18 @@ combined value of 600e-12 reaches
 ngspice as 2.4e-13 Ohm, whose current
 moves in 0.5 mA steps} 2830 -5 0 0 0.2 0.2 {}
 T {echora_enable} 0 -400 0 0 0.4 0.4 {}
+T {fast hold at power-down entry} 1200 420 0 0 0.3 0.3 {}
+T {ON_H delayed by 1.2 MOhm into 3.3 pF.
+MF2 takes the delay at three quarters,
+so it lets go before MF1 and the open
+fast divider never lifts HOLD} 1200 800 0 0 0.2 0.2 {}
+T {tap a few mV above 2/17 of VIN,
+50 uA for the 4 us of the pulse} 1720 760 0 0 0.2 0.2 {}
+T {on while OFF and
+ON_DELAYED are high} 1680 705 0 0 0.2 0.2 {}
+T {joins the fast tap to HOLD,
+so GATE reaches the hold
+in 2 us instead of 20 us} 1930 620 0 0 0.2 0.2 {}
 C {iopin.sym} -60 -280 0 1 {name=p1 lab=VIN}
 C {iopin.sym} 660 -240 0 1 {name=p2 lab=VBOOST}
 C {iopin.sym} -60 360 0 1 {name=p3 lab=VSS}
@@ -115,7 +128,7 @@ C {lab_wire.sym} 1835 215 0 0 {name=l20 sig_type=std_logic lab=HOLD_LOW}
 C {lab_wire.sym} 1790 35 0 0 {name=l21 sig_type=std_logic lab=HOLD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 260 0 0 {name=MH1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1800 260 0 0 {name=l22 sig_type=std_logic lab=OFF}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1910 -100 0 0 {name=MH2 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1910 -100 0 0 {name=MH2 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1890 -100 0 0 {name=l23 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 2050 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -60 0 0 {name=MQ1 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -133,6 +146,33 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 260 0 0 {name=MD W=2 L=0.5 nf=1 mult=1 
 C {lab_wire.sym} 2975 215 0 0 {name=l29 sig_type=std_logic lab=DISCHARGE}
 C {lab_pin.sym} 2940 260 0 0 {name=l30 sig_type=std_logic lab=OFF}
 C {capa.sym} 3180 180 0 0 {name=C_wire_VOUT value=30f m=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 520 2 1 {name=RT1 L=900 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 610 2 1 {name=RT2 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 700 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 470 0 0 {name=l31 sig_type=std_logic lab=ON_H}
+C {lab_pin.sym} 1280 520 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 610 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1300 565 0 1 {name=l34 sig_type=std_logic lab=ON_TAP}
+C {lab_wire.sym} 1380 670 0 0 {name=l35 sig_type=std_logic lab=ON_DELAYED}
+C {lab_pin.sym} 1400 730 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 520 2 1 {name=RF1 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 610 2 1 {name=RF2 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1540 470 0 0 {name=l37 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1580 520 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 610 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1600 575 0 1 {name=l40 sig_type=std_logic lab=FAST_HOLD}
+C {lab_wire.sym} 1600 648 0 1 {name=l41 sig_type=std_logic lab=FAST_LOW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 680 0 0 {name=MF1 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1560 680 0 0 {name=l42 sig_type=std_logic lab=ON_DELAYED}
+C {lab_pin.sym} 1660 680 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1600 725 0 1 {name=l44 sig_type=std_logic lab=FAST_MID}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 770 0 0 {name=MF3 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1560 770 0 0 {name=l45 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 1660 800 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 520 0 0 {name=MF2 W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1860 520 0 0 {name=l47 sig_type=std_logic lab=ON_TAP}
+C {lab_pin.sym} 1960 520 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 590 0 1 {name=l49 sig_type=std_logic lab=HOLD}
 N -60 -280 1300 -280 {}
 N -60 360 3180 360 {}
 N 60 -170 60 170 {}
@@ -251,3 +291,23 @@ N 2980 260 2980 290 {}
 N 2980 290 2980 360 {}
 N 3180 150 3180 120 {}
 N 3180 210 3180 360 {}
+N 1300 470 1300 490 {}
+N 1240 470 1300 470 {}
+N 1300 550 1300 580 {}
+N 1300 640 1300 670 {}
+N 1300 670 1400 670 {}
+N 1600 470 1600 490 {}
+N 1540 470 1600 470 {}
+N 1600 550 1600 580 {}
+N 1600 640 1600 650 {}
+N 1600 680 1660 680 {}
+N 1600 710 1600 740 {}
+N 1600 770 1600 800 {}
+N 1600 800 1660 800 {}
+N 1600 565 1690 565 {}
+N 1690 565 1690 460 {}
+N 1690 460 1900 460 {}
+N 1900 460 1900 490 {}
+N 1900 520 1960 520 {}
+N 1900 550 1900 590 {}
+N 1900 590 1960 590 {}

@@ -36,7 +36,7 @@ XRH16 HOLD H16 VSS sky130_fd_pr__res_high_po_0p35 L=175 mult=1 m=1
 XRH17 H16 HOLD_LOW VSS sky130_fd_pr__res_high_po_0p35 L=175 mult=1 m=1
 XMH1 HOLD_LOW OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMH2 GATE OFF HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMH2 GATE OFF HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMQ1 GATE GATE Q VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -44,6 +44,17 @@ XMQ2 Q OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRD VOUT DISCHARGE VSS sky130_fd_pr__res_high_po_0p35 L=50 mult=1 m=1
 XMD DISCHARGE OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRT1 ON_H ON_TAP VSS sky130_fd_pr__res_high_po_0p35 L=900 mult=1 m=1
+XRT2 ON_TAP ON_DELAYED VSS sky130_fd_pr__res_high_po_0p35 L=300 mult=1 m=1
+XCT ON_DELAYED VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+XRF1 VIN FAST_HOLD VSS sky130_fd_pr__res_high_po_0p35 L=34 mult=1 m=1
+XRF2 FAST_HOLD FAST_LOW VSS sky130_fd_pr__res_high_po_0p35 L=4 mult=1 m=1
+XMF1 FAST_LOW ON_DELAYED FAST_MID VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMF3 FAST_MID OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMF2 FAST_HOLD ON_TAP HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XDC1 GATE CLAMP sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=600
 XDC2 CLAMP VOUT sky130_fd_pr__diode_pd2nw_05v5 area=2500 perim=200 rs_int=600

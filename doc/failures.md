@@ -66,3 +66,25 @@ At the crossings ss_passives_low and ff_cold_low (ss and ff, 1.70 V, -40 C, pass
 | 3 | attempt 2, with seven units and the common-gate bias branch XMKP and XMKB at half current, at the same current density | 2.985 / 2.995 V | 245.05 uA |
 
 The third was kept. On the copy it read 28.76 dB of rejection at ff and 1.70 V, 2.66 us of wake-up at ss and 144.1 mV of undershoot at ff, and LVS matched. The core grew 12.6 % in area, since the flying capacitors stand 67 um taller. On the schematic at ss_passives_low, doubling the cross-coupled switches or the plate drivers did not help (2.819 and 2.820 V against 2.833 V, for 7 and 13 uA more at tt), and a reservoir of 16 units in place of 11 read 2.783 V.
+
+## Power-down current held up by the gate hold
+The powerdown bench at ff (`signoff sim signoff/echora.toml powerdown --corner ff`) read 35.8 uA against our own aim of 25 uA, left for a second output. Of that, 28.4 uA was the pass device's subthreshold current at 0.22 V of Vgs and 7.3 uA the VIN/9 hold ladder, whose bottom switch XMH1 also dropped 30 mV and lifted GATE to 0.247 V. The held gate draws no DC, so the ladder can have far more resistance. Three ladders were tried by ngspice on that run's deck with the enable block swapped:
+
+| Attempt | Hold | Power-down at ff | Oxide stress |
+|---|---|---|---|
+| 1 | nine units of ten times the resistance, tap at 1/9 of VIN | 19.8 uA | 1.761 V |
+| 2 | eight such units, tap at 1/8 | 26.4 uA | 1.735 V |
+| 3 | seventeen res_high_po_0p35 units of 175 kOhm, tap at 2/17, discharge raised from 5 to 50 kOhm | 21.7 uA | 1.749 V |
+
+The first met the aim but lost the 30 mV that XMH1 had added to GATE, so the oxide margin fell to 39 mV. The third was kept. With the discharge at 50 kOhm the leak lifts VOUT a little (27 mV in place of 24 mV with the bench's 1.4 kOhm load), which is worth 1.7 uA. On commit 14309be the crossings read at most 23.3 uA (sf_hot_high, `signoff sim benches/crossings.toml powerdown --corner sf_hot_high`, 36.5 uA before).
+
+## Power-down entry slowed by the high-resistance hold
+The new hold settled GATE twenty times more slowly. Once the diode pull-down XMQ1 stops near one threshold, GATE reaches the hold only through the tap's 300 kOhm against about 76 pF. On commit 14309be the function bench read VOUT 4 to 5 us after EN fell (vout_off_v) at 0.198 V at ff, 0.311 V at ss and 0.243 V at tt, against 0.051 and 0.036 V before (`signoff sim signoff/echora.toml function --corner CORNER`). A fast hold now runs for a few microseconds after EN falls. It is a 2/17 divider of about 40 kOhm whose tap is joined to HOLD while a delayed copy of ON_H is high. Three versions were tried on the function bench's deck at ff and ss:
+
+| Attempt | Fast hold | vout_off_v at ff / ss |
+|---|---|---|
+| 1 | delay from ON, tap joined to HOLD by a W/L 8 switch on the delay, XMH2 at W/L 8 | 0.113 / 0.296 V |
+| 2 | delay from ON_H, W/L 20 switches, tap switch and XMH2 at W/L 20 | 0.065 / 0.0001 V |
+| 3 | attempt 2 with the tap switch XMF2 on a tap at three quarters of the delay | 0.053 / 0.0001 V |
+
+In the first, ON_DELAYED started at VIN, and the switches, with their sources at the tap and a threshold near 1 V at ss and -40 C, hardly conducted. In the second, GATE rose 23 mV at ff after the pulse, because the fast divider's bottom switch opened while XMF2 still leaked VIN into HOLD. The third was kept.
