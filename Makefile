@@ -7,10 +7,10 @@ PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap
+CELLS := echora_core echora_pass echora_divider echora_enable echora_output_cap echora_limit
 BLOCKS := echora_pass echora_divider echora_output_cap
 SOURCES := $(BLOCKS:%=xschem/src/%.cir)
-DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core
+DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core echora_limit
 
 .PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise
 

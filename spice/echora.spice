@@ -12,4 +12,5 @@ XENABLE VIN VBOOST VSS EN GATE VOUT ON ON_H echora_enable
 XPASS VIN GATE VOUT VSS echora_pass
 XDIVIDER VOUT FBD VSS echora_divider
 XCOUT VOUT VSS echora_output_cap
+XLIMIT VIN VBOOST VSS ON GATE VOUT echora_limit
 .ends echora_open
