@@ -6,26 +6,26 @@ S {}
 E {}
 T {echora_limit} -160 -560 0 0 0.3 0.3 {}
 T {replica and sense} -160 -500 0 0 0.3 0.3 {}
-T {about 1 kOhm: 0.1 V at the threshold, so the\nreplica keeps its drain above VOUT at 1.70 V} 30 -340 0 0 0.2 0.2 {}
-T {cascode: RD stays two PMOS thresholds less\none NMOS threshold above VOUT in a short} 80 -225 0 0 0.2 0.2 {}
+T {about 1 kOhm: 0.1 V at the threshold leaves the\nreplica saturated at 1.70 V input} 30 -340 0 0 0.2 0.2 {}
+T {thick cascode: in a short RD sits about 1 V\nabove VOUT, so the replica sees under 1.8 V} 80 -225 0 0 0.2 0.2 {}
 T {one 10 um finger of the pass array, 1/300\nof its 3000 um, same length and wells} 80 -125 0 0 0.2 0.2 {}
 T {cascode gate} 340 -500 0 0 0.3 0.3 {}
-T {L=20: tens of nA while VBOOST is a\nthreshold above VIN, off in power-down} 420 -345 0 0 0.2 0.2 {}
-T {two thick PMOS on their own wells,\nabout 2 V above VOUT} 480 -125 0 0 0.2 0.2 {}
+T {L=20: tens of nA once VBOOST is a\nthreshold above VIN, off in power-down} 420 -345 0 0 0.2 0.2 {}
+T {two thick PMOS on their own wells\nhold CASC about 2 V above VOUT} 480 -125 0 0 0.2 0.2 {}
 T {reference} 700 -600 0 0 0.3 0.3 {}
-T {4 x 33 kOhm, the same cell as RS,\nso the threshold drop tracks it} 790 -500 0 0 0.2 0.2 {}
-T {I0 from FOLD, 0.13 V across\nthe four units at 1.40 V} 790 -20 0 0 0.2 0.2 {}
+T {four 33 kOhm units of the cell of RS,\nso the drop that sets the threshold\ntracks RS over process and temperature} 790 -500 0 0 0.2 0.2 {}
+T {I0, a copy of FOLD} 790 -20 0 0 0.2 0.2 {}
 T {comparator} 1000 -600 0 0 0.3 0.3 {}
-T {matched to MPB: conducts less than I1\nonce SENSE falls below REF} 1080 -480 0 0 0.2 0.2 {}
-T {twenty units: the deficit, up to I1, ten\ntimes... shortest length for speed} 1300 -345 0 0 0.2 0.2 {}
-T {I1, the full deficit} 1040 -120 0 0 0.2 0.2 {}
+T {matched to MPB: carries less than I1\nonce SENSE falls below REF} 1080 -480 0 0 0.2 0.2 {}
+T {twenty units of MD, at the shortest\nlength so that COMP stays fast} 1300 -345 0 0 0.2 0.2 {}
+T {I1, the largest deficit} 1040 -120 0 0 0.2 0.2 {}
 T {gate pull-down} 1360 -600 0 0 0.3 0.3 {}
-T {fifty units, so at most\nabout 300 uA from GATE;\nthick oxide, GATE reaches VBOOST} 1460 -200 0 0 0.2 0.2 {}
+T {fifty units of MX, up to about 300 uA\nfrom GATE. Thick oxide, because GATE\nreaches VBOOST} 1460 -200 0 0 0.2 0.2 {}
 T {open in power-down, so\nthe gate hold is left alone} 1460 -30 0 0 0.2 0.2 {}
-T {bleeds X: pump ripple on GATE through\nMS, rectified by MX, would pull GATE} 1180 20 0 0 0.2 0.2 {}
+T {bleeds X. Without it, pump ripple on GATE\ncoupled through MS and rectified by MX\ndrew about 1 uA from GATE at 10 mA} 1180 20 0 0 0.2 0.2 {}
 T {bias} 1780 -600 0 0 0.3 0.3 {}
-T {about 1 MOhm each: 0.3 uA from ON, so\nnothing flows in power-down} 1870 -500 0 0 0.2 0.2 {}
-T {VOUT adds a third to I0 at 1.40 V\nand takes some back in a short} 2330 -500 0 0 0.2 0.2 {}
+T {about 1 MOhm each, 0.3 uA from ON,\nso nothing flows in power-down} 1870 -500 0 0 0.2 0.2 {}
+T {VOUT adds about a quarter to FOLD at 1.40 V\nand takes some back in a short, so the\nshort current stays under the threshold} 2330 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -300 0 0 {name=RS L=4.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}

@@ -66,3 +66,15 @@ At the crossings ss_passives_low and ff_cold_low (ss and ff, 1.70 V, -40 C, pass
 | 3 | attempt 2, with seven units and the common-gate bias branch XMKP and XMKB at half current, at the same current density | 2.985 / 2.995 V | 245.05 uA |
 
 The third was kept. On the copy it read 28.76 dB of rejection at ff and 1.70 V, 2.66 us of wake-up at ss and 144.1 mV of undershoot at ff, and LVS matched. The core grew 12.6 % in area, since the flying capacitors stand 67 um taller. On the schematic at ss_passives_low, doubling the cross-coupled switches or the plate drivers did not help (2.819 and 2.820 V against 2.833 V, for 7 and 13 uA more at tt), and a reservoir of 16 units in place of 11 read 2.783 V.
+
+## Current limit starved by the pump it loaded
+The first limit fed the replica's drain from VBOOST through a PMOS mirror, with a cascode whose gate followed GATE through a PMOS source follower biased from that same mirror. On a probe deck (`ngspice -b` on a copy of the function bench's `run.sp` at tt, with a 5 Ohm overload and a 0.5 Ohm short) the replica carried 3.7 nA at 10 mA of load: with no current in the mirror the follower had no bias, the cascode stayed off, and nothing started it. With a fixed bias on the follower the replica worked at 10 mA, but under the 5 Ohm load its 1/300 share of the overload (about 0.9 mA) pulled VBOOST from 3.18 to 2.5 V within 25 ns, its drain fell to VOUT, and the output settled at 0.94 V and 195 mA. The replica's drain now takes its current from VIN through a 1 kOhm sense resistor, VBOOST only biases the cascode's gate (tens of nA), and the same deck then read 47 mA at 0.024 V in the short.
+
+## Current limit's comparator could not pull GATE down
+The second limit compared the sense node with a reference node set by a 330 kOhm chain, with the comparator's output transistor sourced from that chain. The chain's drop grew with the transistor's own current, so the pull-down never exceeded about 50 uA, the amplifier held GATE at 1.47 V, and the short on the probe deck at tt read 387 mA. The diode of the pair now sits on the reference chain at a fixed current, the output transistor on the low-impedance sense node, and its deficit against I1 is mirrored twenty times and then fifty times into GATE. A mirror of one 1 um unit into a 10 um device gave 2.6 in place of 10, from the thick PMOS's narrow-width threshold, so every mirror is now made of equal fingers.
+
+## Current limit with one bias for the threshold and the pull-down
+To keep the threshold above 15 mA while the short stays under 50 mA, the reference current folds back with VOUT. With the comparator's I1 taken from the same folded bias, the largest pull-down fell with VOUT, and the probe deck's short read 185 mA at tt and 124 mA at ss after a slow ramp had engaged the limit. I1 now has a bias of its own from ON, and only the reference current folds back. The short then read 23, 15 and 30 mA at tt, ss and ff, and the threshold 37, 33 and 54 mA.
+
+## Current into GATE at 10 mA from the limit's pull-down
+With the separate biases, the same ramp deck at ss read 1.2 uA flowing from GATE into the limit at 10 mA (0.7 uA at tt), with no current in the pull-down's mirror. The gate node X of the pull-down floated at 0.78 V: pump ripple on GATE, coupled through the 100 um pull-down's drain capacitance and rectified by its diode, charged it. A 40 nA bleed on X, a copy of the bias, brought the current into GATE at 10 mA to 17 pA at tt and 1.5 nA at ff.
