@@ -88,3 +88,15 @@ The new hold settled GATE twenty times more slowly. Once the diode pull-down XMQ
 | 3 | attempt 2 with the tap switch XMF2 on a tap at three quarters of the delay | 0.053 / 0.0001 V |
 
 In the first, ON_DELAYED started at VIN, and the switches, with their sources at the tap and a threshold near 1 V at ss and -40 C, hardly conducted. In the second, GATE rose 23 mV at ff after the pulse, because the fast divider's bottom switch opened while XMF2 still leaked VIN into HOLD. The third was kept.
+
+## Current limit starved by the pump it loaded
+The first limit fed the replica's drain from VBOOST through a PMOS mirror, with a cascode whose gate followed GATE through a PMOS source follower biased from that same mirror. On a probe deck (`ngspice -b` on a copy of the function bench's `run.sp` at tt, with a 5 Ohm overload and a 0.5 Ohm short) the replica carried 3.7 nA at 10 mA of load: with no current in the mirror the follower had no bias, the cascode stayed off, and nothing started it. With a fixed bias on the follower the replica worked at 10 mA, but under the 5 Ohm load its 1/300 share of the overload (about 0.9 mA) pulled VBOOST from 3.18 to 2.5 V within 25 ns, its drain fell to VOUT, and the output settled at 0.94 V and 195 mA. The replica's drain now takes its current from VIN through a 1 kOhm sense resistor, VBOOST only biases the cascode's gate (tens of nA), and the same deck then read 47 mA at 0.024 V in the short.
+
+## Current limit's comparator could not pull GATE down
+The second limit compared the sense node with a reference node set by a 330 kOhm chain, with the comparator's output transistor sourced from that chain. The chain's drop grew with the transistor's own current, so the pull-down never exceeded about 50 uA, the amplifier held GATE at 1.47 V, and the short on the probe deck at tt read 387 mA. The diode of the pair now sits on the reference chain at a fixed current, the output transistor on the low-impedance sense node, and its deficit against I1 is mirrored twenty times and then fifty times into GATE. A mirror of one 1 um unit into a 10 um device gave 2.6 in place of 10, from the thick PMOS's narrow-width threshold, so every mirror is now made of equal fingers.
+
+## Current limit with one bias for the threshold and the pull-down
+To keep the threshold above 15 mA while the short stays under 50 mA, the reference current folds back with VOUT. With the comparator's I1 taken from the same folded bias, the largest pull-down fell with VOUT, and the probe deck's short read 185 mA at tt and 124 mA at ss after a slow ramp had engaged the limit. I1 now has a bias of its own from ON, and only the reference current folds back. The short then read 23, 15 and 30 mA at tt, ss and ff, and the threshold 37, 33 and 54 mA.
+
+## Current into GATE at 10 mA from the limit's pull-down
+With the separate biases, the same ramp deck at ss read 1.2 uA flowing from GATE into the limit at 10 mA (0.7 uA at tt), with no current in the pull-down's mirror. The gate node X of the pull-down floated at 0.78 V: pump ripple on GATE, coupled through the 100 um pull-down's drain capacitance and rectified by its diode, charged it. A 40 nA bleed on X, a copy of the bias, brought the current into GATE at 10 mA to 17 pA at tt and 1.5 nA at ff.
