@@ -66,3 +66,15 @@ At the crossings ss_passives_low and ff_cold_low (ss and ff, 1.70 V, -40 C, pass
 | 3 | attempt 2, with seven units and the common-gate bias branch XMKP and XMKB at half current, at the same current density | 2.985 / 2.995 V | 245.05 uA |
 
 The third was kept. On the copy it read 28.76 dB of rejection at ff and 1.70 V, 2.66 us of wake-up at ss and 144.1 mV of undershoot at ff, and LVS matched. The core grew 12.6 % in area, since the flying capacitors stand 67 um taller. On the schematic at ss_passives_low, doubling the cross-coupled switches or the plate drivers did not help (2.819 and 2.820 V against 2.833 V, for 7 and 13 uA more at tt), and a reservoir of 16 units in place of 11 read 2.783 V.
+
+## Undershoot over the 130 mV aim, and the kick still late
+Before the pass device and the output wiring are drawn, we aim the undershoot at 130 mV at every corner and hot crossing. The load step read 144.1 mV at ff and 145.5 mV at ss_hot_high on the extracted core, with GATE falling 12.8 mV at the edge, and the kick reached its peak only at the end of the 10 ns edge: KD had to fall a whole threshold, about 1 V, from VBOOST before the mirror conducted. Deleting KD's 55 fF of extracted wiring capacitance alone gave 5.4 mV, so KD's capacitance, not the kick's strength, still set the figure. Each attempt ran `signoff sim signoff/echora.toml load_step --corner ff` and `signoff sim benches/crossings.toml load_step --corner ss_hot_high` on the extracted core:
+
+| Attempt | Change | ff | ss_hot_high | Why it missed |
+|---|---|---|---|---|
+| 1 | KD's devices side by side, XMKI in one piece at their end | 142.8 mV | 144.4 mV | KD still 40 fF of wiring and a whole threshold to fall |
+| 2 | attempt 1, with a cascode (XMKE, on VCP) between XMKI and KD, twice the mirror gain and an 8 pF coupling capacitor | 132.0 mV | 136.6 mV | the threshold delay, worse at ss |
+| 3 | attempt 2, with KD held just short of the diode's threshold by a follower (XMKU) that takes XMKI's excess; gain 10, the replica set for a mirror rest of 1.5 uA | 137.1 mV | 139.1 mV | VOUT sat 6.8 mV high from the rest in GATE, and gain 10 was too weak |
+| 4 | attempts 2 and 3 together, gain 60 from a 1 um diode, replica set for a rest near 0.1 uA, a 12 pF coupling capacitor and KD on the track nearest its row | 119.7 mV | 125.5 mV | met |
+
+In the fourth, KD rests about 0.3 V below VBOOST instead of at it, and its wiring is 28 fF. The replica pair MKR and MKQ sets KB from VBN at about 0.2 uA, and the mirror then puts about 0.1 uA into GATE at ff and 100 C, which moves VOUT by 0.3 mV. Its spread is a fraction of that, so the error budget does not see it (`signoff sim signoff/echora.toml regulation --corner ff`, ten samples, reads an input error sigma of 1.39 mV). A wider follower was left alone: on attempt 3's circuit 4000 um gained only 7 mV, since Cgs grows with it, and it would raise the power-down leak. The shortest lvt length (0.35 um) gained 9 mV but leaks more in power-down as well.
