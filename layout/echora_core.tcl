@@ -26,7 +26,7 @@ set caprow {
     {XPUMP.XCR.3 cap 30 30 3 VBOOST VSS}
     {XBIAS.XCBP cap 22 22 2 VBP VBOOST}
     {XAMP.XCKV cap 22 22 2 KV VSS}
-    {XAMP.XCK cap 30 33 6 KS VOUT}
+    {XAMP.XCK cap 40 33 6 KS VOUT}
 }
 
 # pump, mirrored about its centre line, phase 1 on the left
@@ -158,14 +158,14 @@ set amp_cascode {
 # sets how late the kick comes on, about 1 mV of undershoot for each 6 fF.
 set amp_kick {
     {XAMP.XMKQ p 256 0.5 32 KB KB KR VBOOST}
-    {XAMP.XMKR p 8 0.5 2 KR KR VBOOST VBOOST}
-    {XAMP.XMKU p 1 0.5 1 VSS KB KD VBOOST}
+    {XAMP.XMKR p 2 0.5 1 KR KR VBOOST VBOOST}
+    {XAMP.XMKU p 5 0.5 1 VSS KB KD VBOOST}
     {XAMP.XMD2 p 1 0.5 1 KD ON_H VBOOST VBOOST}
     {XAMP.XMKD p 1 0.5 1 KD KD VBOOST VBOOST}
     {XAMP.XMK  p 60 0.5 5 GATE KD VBOOST VBOOST}
     {XAMP.XMKC n 30 0.5 3 KD KV KS VSS}
     {XAMP.XMKE p 16 0.5 4 KD VCP KE VBOOST}
-    {XAMP.XMKI p 42 4 21 KE KT VBOOST VBOOST}
+    {XAMP.XMKI p 50 4 25 KE KT VBOOST VBOOST}
     {XAMP.XMKJ p 20 4 10 KT KT VBOOST VBOOST}
 }
 

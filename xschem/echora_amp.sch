@@ -18,13 +18,13 @@ at a few nA, so its matching
 does not matter} 630 -324 0 0 0.2 0.2 {}
 T {power-down: turns
 the kick mirror off} 870 -324 0 0 0.2 0.2 {}
-T {12 pF, 1.6 pC
+T {16 pF, 2 pC
 for a 130 mV fall} 985 40 0 0 0.2 0.2 {}
-T {21 units against MKJ's 10 on a
-half copy: 1.05 times the stage's
-rest, so the diode stays off over
-skew and mismatch. The excess
-leaves KD through MKU} 1150 -335 0 0 0.2 0.2 {}
+T {25 units against MKJ's 10 on a
+half copy: 1.25 times the stage's
+rest. The excess leaves KD through
+MKU, and a slow fall of VOUT, as
+after an overload, stays under it} 1150 -335 0 0 0.2 0.2 {}
 T {10 units, turns that
 copy toward VBOOST} 1370 -324 0 0 0.2 0.2 {}
 T {W/L 60 stays near weak inversion
@@ -42,15 +42,15 @@ follows the stage's rest by construction} 1370 156 0 0 0.2 0.2 {}
 T {gate kick} 0 -640 0 0 0.3 0.3 {}
 T {A common-gate stage from VOUT, mirrored sixty times into GATE beside the slewing source M10. A slow source, a half copy of the stage's rest turned up by 2.1,
 feeds the mirror input a little more than the stage takes. The excess leaves KD through the follower MKU, which holds KD just short of the diode's
-threshold, so at rest the mirror puts only tens of nA into GATE. A fall of VOUT lifts the stage's current above that source, turns MKU off and the
+threshold, so at rest the mirror puts only about 0.1 uA into GATE. A fall of VOUT lifts the stage's current above that source, turns MKU off and the
 mirror on within the 10 ns edge, and a rise of VOUT in wake-up turns it further off.} 0 -605 0 0 0.2 0.2 {}
 T {cascode on VCP keeps MKI's
 drain capacitance off KD} 1250 400 0 0 0.2 0.2 {}
-T {replica of MKD at eight
-times its width} 250 380 0 0 0.2 0.2 {}
-T {replica of MKU at 256 times its width. At a fifth
+T {replica of MKD at twice
+its width} 250 380 0 0 0.2 0.2 {}
+T {replica of MKU at 51 times its density. At a fifth
 of a uA the pair sets KB so that MKU holds KD about
-0.3 V short of the threshold that the mirror needs} 430 520 0 0 0.2 0.2 {}
+0.5 V below VBOOST, short of the mirror's threshold} 430 520 0 0 0.2 0.2 {}
 T {long, about 0.2 uA} 840 400 0 0 0.2 0.2 {}
 T {takes MKI's excess, and turns
 off as soon as KD falls} 960 520 0 0 0.2 0.2 {}
@@ -109,7 +109,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -360 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1
 C {lab_pin.sym} 480 -290 0 0 {name=l3 sig_type=std_logic lab=GATE}
 C {lab_wire.sym} 1080 -260 0 0 {name=l4 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 820 -360 0 0 {name=l5 sig_type=std_logic lab=ON_H}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=42 L=4 nf=21 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=50 L=4 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -100 0 0 {name=MKC W=30 L=0.5 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 120 0 1 {name=MKS W=24 L=8 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -360 0 0 {name=MKJ W=20 L=4 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -117,7 +117,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 120 0 0 {name=MKT W=12 L=8 nf=3 mult=1 
 C {lab_wire.sym} 1230 120 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_wire.sym} 1250 -360 0 0 {name=l7 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 1200 -100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=30 L=33 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=40 L=33 MF=6 spiceprefix=X}
 C {lab_wire.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=KS}
 C {lab_pin.sym} 970 50 0 0 {name=l10 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 -360 0 0 {name=M0 W=48 L=4 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1180 450 0 0 {name=l33 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1220 420 0 1 {name=l34 sig_type=std_logic lab=KE}
 C {lab_pin.sym} 1220 450 0 1 {name=l35 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1220 480 0 1 {name=l36 sig_type=std_logic lab=KD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 450 0 0 {name=MKR W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 450 0 0 {name=MKR W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 450 0 0 {name=l37 sig_type=std_logic lab=KR}
 C {lab_pin.sym} 420 420 0 1 {name=l38 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 420 450 0 1 {name=l39 sig_type=std_logic lab=VBOOST}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 780 450 0 0 {name=l45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 820 420 0 1 {name=l46 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 820 450 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 450 0 0 {name=MKU W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 450 0 0 {name=MKU W=5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 450 0 0 {name=l49 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 1020 420 0 1 {name=l50 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 1020 450 0 1 {name=l51 sig_type=std_logic lab=VBOOST}
