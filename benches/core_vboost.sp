@@ -7,6 +7,7 @@
 .include spice/echora_pass.spice
 .include spice/echora_divider.spice
 .include spice/echora_output_cap.spice
+.include spice/echora_limit.spice
 
 VSUP sup 0 DC {vdd}
 RSUP sup vin 0.5
