@@ -48,7 +48,7 @@ T {cascode on VCP keeps MKI's
 drain capacitance off KD} 1250 400 0 0 0.2 0.2 {}
 T {replica of MKD at twice
 its width} 250 380 0 0 0.2 0.2 {}
-T {replica of MKU at 51 times its density. At a fifth
+T {replica of MKU at 51 times its width. At a fifth
 of a uA the pair sets KB so that MKU holds KD about
 0.5 V below VBOOST, short of the mirror's threshold} 430 520 0 0 0.2 0.2 {}
 T {long, about 0.2 uA} 840 400 0 0 0.2 0.2 {}
