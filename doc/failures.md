@@ -122,3 +122,16 @@ With attempt 4 of the last note, the function bench (`signoff sim signoff/echora
 | excess of 2.2 uA (XMKI at 25 units, 1.25 times the rest), with MKU five times wider so that KD rests where it did | 0.11 % | 127.2 mV |
 
 The capacitor stored the slow fall's charge and gave it back out of GATE afterwards, so VOUT then sat 14 mV low. The second was kept, with the replica diode MKR at 2 um and a coupling capacitor of 16 pF to win back the undershoot. On the drawn core it reads 0.10 % in the function bench at ss and 1.98 V, and the undershoot reads 123.4 mV at ff, 127.5 mV at ss_hot_high and 128.4 mV at ff_passives_high, the worst crossing, where the bias resistor's high corner lowers the stage's rest. The larger excess costs 3.0 uA at the input (`signoff sim signoff/echora.toml quiescent --corner tt`, 228.6 to 231.6 uA).
+
+## Stronger kick drove GATE over the oxide limit in a short
+Once the limit and the kick of the last two notes met on one netlist, the short bench at ss failed both of its rows on the extracted core (`signoff sim signoff/echora.toml limit_short --corner ss`): 79.4 mA through the 0.5 Ohm short against 50 mA, and 1.849 V from GATE to VOUT at 1.98 V against 1.8 V. A short drops VOUT by more than a volt within its 10 ns edge, ten times faster than a load step. Through the 16 pF coupling capacitor that pulled KS below ground, KD followed it down, and the sixty-fold mirror put 6.6 mA into GATE. That dragged VBOOST down to GATE, lifted GATE by 0.22 V while VOUT fell, and held the output up against the limit's pull-down for microseconds. Four ways of bounding the kick were tried on the schematic core, each with the short bench at ss (1.70 and 1.98 V) and the load step at ff and ss_hot_high:
+
+| Change to the kick | Short at ss | GATE over VOUT at ss, 1.98 V | Undershoot ff / ss_hot_high |
+|---|---|---|---|
+| none (the kept kick of the last note) | 39.4 mA | 1.839 V | 116.4 / 120.4 mV |
+| an NMOS diode (W/L 1/0.5) from VBOOST to KD, so that KD stops a threshold below VBOOST | 17.1 mA | 1.827 V | 118.9 / 123.1 mV |
+| KS held by a second common gate on a bias 0.1 V below KV | 16.4 mA | 1.819 V | 118.2 / 122.4 mV |
+| mirror gain of 15 in place of 60 | 15.2 mA | 1.787 V | 130.1 / 132.5 mV |
+| gain 60 with the gate clamp's diodes at four times their area | 16.9 mA | 1.793 V | 121.0 mV at ff |
+
+Every kick stronger than the old one left GATE less than 15 mV under the oxide limit in the short, or over it, while the old kick reads 1.780 V there. The schematic core reads about 8 mV under the extracted one in undershoot, so the bounded kicks would land near or over 130 mV once extracted. We went back to the old kick (ten-fold mirror, 4 pF, a 1.05 subtraction) and kept the amplifier tail at 24 units. On the drawn core that reads 14.7 mA and 1.780 V in the short at ss, and 144.6 mV of undershoot at ff and 145.9 mV at ss_hot_high. The undershoot aim of 130 mV is therefore missed. Its best figure with every row met is 144.6 mV at ff on the extracted core, and the short's oxide margin of 20 mV at ss and 1.98 V is what stops a stronger kick.
