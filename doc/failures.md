@@ -111,7 +111,7 @@ Before the pass device and the output wiring are drawn, we aim the undershoot at
 | 3 | the first layout, with KD held just short of the diode's threshold by a follower (XMKU) that takes XMKI's excess, gain 10, the replica set for a mirror rest of 1.5 uA | 137.1 mV | 139.1 mV | VOUT sat 6.8 mV high from the rest in GATE, and gain 10 was too weak |
 | 4 | attempts 2 and 3 together, gain 60 from a 1 um diode, the replica set for a rest near 0.1 uA, a 12 pF coupling capacitor and KD on the track nearest its row | 119.7 mV | 125.5 mV | met, but see the next note |
 
-Attempts 2 and 3 were run on a copy of the extracted netlist with the devices added by hand, and attempts 1 and 4 on the drawn core. In the circuit as kept (next note), KD rests about 0.45 V below VBOOST instead of at it, and its wiring is 25 fF. The replica pair MKR and MKQ sets KB from VBN at about 0.2 uA, and the mirror then puts about 0.1 uA into GATE at ff and 100 C, which moves VOUT by less than 0.5 mV. Its spread is a fraction of that, so the error budget does not see it. A wider follower was left alone: on attempt 3's circuit with an 8 pF coupling capacitor, 4000 um gained only 1 mV, since Cgs grows with it, and it would raise the power-down leak. The shortest lvt length (0.35 um) gained 9 mV but leaks more in power-down as well.
+Attempts 2 and 3 were run on a copy of the extracted netlist with the devices added by hand, and attempts 1 and 4 on the drawn core. In the circuit of the next note, KD rests about 0.45 V below VBOOST instead of at it, and its wiring is 25 fF. The replica pair MKR and MKQ sets KB from VBN at about 0.2 uA, and the mirror then puts about 0.1 uA into GATE at ff and 100 C, which moves VOUT by less than 0.5 mV. Its spread is a fraction of that, so the error budget does not see it. A wider follower was left alone: on attempt 3's circuit with an 8 pF coupling capacitor, 4000 um gained only 1 mV, since Cgs grows with it, and it would raise the power-down leak. The shortest lvt length (0.35 um) gained 9 mV but leaks more in power-down as well.
 
 ## Output slow to come back after an overload, from the strong kick
 With attempt 4 of the last note, the function bench (`signoff sim signoff/echora.toml function --corner ss`) read 2.70 % at 1.98 V against 0.1 % before: three microseconds after the 5 Ohm overload let go, VOUT still sat 38 mV high. After the overload VOUT falls back slowly, and the kick takes any fall faster than the excess of its source over the stage's rest, 0.45 uA through 12 pF or 37 mV/us, for a load step. Sixty times over, it then held GATE up against the amplifier. Two changes were tried on a copy of the extracted netlist:
@@ -121,7 +121,7 @@ With attempt 4 of the last note, the function bench (`signoff sim signoff/echora
 | mirror output into a 3.6 pF capacitor to GATE, with a sink on its far plate, so that the kick carries no DC | 1.0 % | 124.1 mV |
 | excess of 2.2 uA (XMKI at 25 units, 1.25 times the rest), with MKU five times wider so that KD rests where it did | 0.11 % | 127.2 mV |
 
-The capacitor stored the slow fall's charge and gave it back out of GATE afterwards, so VOUT then sat 14 mV low. The second was kept, with the replica diode MKR at 2 um and a coupling capacitor of 16 pF to win back the undershoot. On the drawn core it reads 0.10 % in the function bench at ss and 1.98 V, and the undershoot reads 123.4 mV at ff, 127.5 mV at ss_hot_high and 128.4 mV at ff_passives_high, the worst crossing, where the bias resistor's high corner lowers the stage's rest. The larger excess costs 3.0 uA at the input (`signoff sim signoff/echora.toml quiescent --corner tt`, 228.6 to 231.6 uA).
+The capacitor stored the slow fall's charge and gave it back out of GATE afterwards, so VOUT then sat 14 mV low. The second was taken, until the short of the next note undid the stronger kick, with the replica diode MKR at 2 um and a coupling capacitor of 16 pF to win back the undershoot. On the drawn core it reads 0.10 % in the function bench at ss and 1.98 V, and the undershoot reads 123.4 mV at ff, 127.5 mV at ss_hot_high and 128.4 mV at ff_passives_high, the worst crossing, where the bias resistor's high corner lowers the stage's rest. The larger excess costs 3.0 uA at the input (`signoff sim signoff/echora.toml quiescent --corner tt`, 228.6 to 231.6 uA).
 
 ## Stronger kick drove GATE over the oxide limit in a short
 Once the limit and the kick of the last two notes met on one netlist, the short bench at ss failed both of its rows on the extracted core (`signoff sim signoff/echora.toml limit_short --corner ss`): 79.4 mA through the 0.5 Ohm short against 50 mA, and 1.849 V from GATE to VOUT at 1.98 V against 1.8 V. A short drops VOUT by more than a volt within its 10 ns edge, ten times faster than a load step. Through the 16 pF coupling capacitor that pulled KS below ground, KD followed it down, and the sixty-fold mirror put 6.6 mA into GATE. That dragged VBOOST down to GATE, lifted GATE by 0.22 V while VOUT fell, and held the output up against the limit's pull-down for microseconds. Four ways of bounding the kick were tried on the schematic core, each with the short bench at ss (1.70 and 1.98 V) and the load step at ff and ss_hot_high:
