@@ -272,3 +272,236 @@ Every finding after the third stage:
    * - 23
      - VBOOST's ripple on the whole regulator within 0.3 dB of the transistors at 1 MHz and 0.8 dB at 5 MHz; undershoot error at most 0.15 %.
      - D, sweep
+
+Fourth stage
+------------
+
+The fourth stage opened margin on the schematic before the rest of the regulator is drawn, and added a current limit (findings 24 to 28 of the review of the second and third stages). The core stays drawn and extracted, and the other blocks, the new limit among them, are schematics with their wire loads. Figures at tt, ss and ff come from run E, the sign-off inside CI (``bash .ci/run`` on a clean clone of commit 99c5c2a, which runs ``signoff run signoff/echora.toml`` and ``signoff run signoff/core.toml``), and figures at the crossings from run X (``make crossings JOBS=4`` on the same commit, ``doc/crossings.md``).
+
+Where the current goes
+^^^^^^^^^^^^^^^^^^^^^^
+
+``make breakdown`` runs ``benches/breakdown.sp`` at tt and ff (``signoff sim benches/breakdown.toml breakdown --corner tt`` and ``--corner ff``). The deck splits the regulator at its blocks' supply pins with an ammeter each, and splits the core into pump, bias and amplifier, which only the core's schematic netlist has. Its figures are therefore on the core's schematic, which reads 16 uA under the extracted core at tt. The pump's switching loss is its input current less twice what it delivers on VBOOST. Awake at no load, as the quiescent bench, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, commit e8dc189
+     - tt, commit 99c5c2a
+     - ff, commit e8dc189
+     - ff, commit 99c5c2a
+   * - whole regulator (schematic core)
+     - 229.0
+     - 204.4
+     - 305.8
+     - 273.8
+   * - pump input
+     - 189.0
+     - 172.1
+     - 261.1
+     - 237.4
+   * - of which delivered on VBOOST, twice
+     - 2 x 87.0
+     - 2 x 78.3
+     - 2 x 121.3
+     - 2 x 109.0
+   * - of which switching loss
+     - 14.9
+     - 15.6
+     - 18.5
+     - 19.5
+   * - amplifier, on VBOOST
+     - 80.0
+     - 70.9
+     - 111.7
+     - 99.1
+   * - bias, on VBOOST
+     - 7.0
+     - 7.0
+     - 9.6
+     - 9.6
+   * - enable level shift, on VBOOST
+     - 0.0
+     - 0.2
+     - 0.0
+     - 0.1
+   * - enable block, on VIN (the limit's bias hangs from ON)
+     - 0.0
+     - 0.7
+     - 0.0
+     - 1.0
+   * - pass device, on VIN (the divider's current)
+     - 40.0
+     - 30.5
+     - 44.7
+     - 34.1
+   * - current limit, on VIN and on VBOOST
+     - none
+     - 1.1 and 0.05
+     - none
+     - 1.3 and 0.16
+
+At e8dc189 the amplifier's 80.0 uA at tt split into the tail (32.9 uA), the two output branches (14.4 uA each) and the kick (8.7 uA in the common-gate stage and its source, 4.4 uA in the source's copy, 1.3 uA in the common gate's bias), from device currents read with ``@m...[id]`` in a copy of the same deck. The quiescent row itself, on the extracted core, went from 245.0 to 220.9 uA at tt: 9.5 uA came from the divider's 40 to 30 uA, about 17 uA from the tail's 28 to 24 units (the output branches follow the tail), and the limit took about 2 uA back.
+
+In power-down, with the bench's 1.4 kOhm still on VOUT, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, commit e8dc189
+     - tt, commit 99c5c2a
+     - ff, commit e8dc189
+     - ff, commit 99c5c2a
+   * - whole regulator
+     - 7.61
+     - 1.86
+     - 35.83
+     - 21.64
+   * - pass device, three devices
+     - 1.61 (3 x 0.54)
+     - 1.25 (3 x 0.42)
+     - 28.46 (3 x 9.47)
+     - 20.89 (3 x 6.95)
+   * - hold ladder (enable block on VIN)
+     - 6.00
+     - 0.60
+     - 7.35
+     - 0.72
+   * - pump
+     - 0.004
+     - 0.004
+     - 0.012
+     - 0.012
+   * - current limit
+     - none
+     - 0.003
+     - none
+     - 0.017
+   * - GATE, V
+     - 0.223
+     - 0.214
+     - 0.247
+     - 0.231
+   * - VOUT, mV
+     - 1.7
+     - 1.7
+     - 29.9
+     - 27.5
+
+Margin against the fourth stage's aims
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every row of the specification and every row of our own stays met in run E and run X. The aims are ours, so a miss is written down here and in ``doc/failures.md``, not listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 26 22 12
+
+   * - Figure
+     - Aim
+     - Before (run D)
+     - tt / ss / ff (run E)
+     - Worst crossing (run X)
+     - Verdict
+   * - undershoot, 1 to 10 mA in 10 ns
+     - at most 130 mV
+     - 144.1 mV (ff)
+     - 127.3 / 111.6 / 144.6 mV
+     - 147.1 mV (sf_hot_high), 145.9 mV (ss_hot_high)
+     - missed
+   * - quiescent at tt
+     - at most 225 uA
+     - 245.0 uA
+     - 220.9 uA at tt
+     - printed only (256.4 uA at sf_hot_high)
+     - met
+   * - power-down at ff, 100 C
+     - at most 25 uA
+     - 35.8 uA
+     - 21.6 uA at ff
+     - 23.2 uA (sf_hot_high)
+     - met
+   * - rejection at 1 MHz, 10 mA, 1.70 V
+     - at least 28 dB
+     - 28.8 dB (ff)
+     - 29.2 / 30.0 / 28.4 dB
+     - 29.9 dB (sf_cold_low and fs_cold_low, the crossings at 1.70 V)
+     - met
+   * - wake-up at 5 mA
+     - at most 4 us
+     - 2.66 us (ss)
+     - 1.88 / 2.71 / 1.35 us
+     - 2.50 us (ss_passives_low)
+     - met
+
+The undershoot aim was met by a stronger kick (123.4 mV at ff and 128.4 mV at the worst hot crossing on the extracted core), which then drove GATE over the oxide limit in a short at ss and 1.98 V and let 79 mA into the short. Seven attempts are recorded in ``doc/failures.md`` ("Undershoot over the 130 mV aim, and the kick still late", "Output slow to come back after an overload, from the strong kick" and "Stronger kick drove GATE over the oxide limit in a short"). The kept circuit reads 144.6 mV at ff, which is its best figure with every row met.
+
+The undershoot with and without the limit, on the files of commit 99c5c2a, with the limit's instance deleted from a copy of the top level for the second column (``signoff sim signoff/echora.toml load_step --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - With the limit (run E)
+     - Without the limit
+     - Moved by
+   * - tt
+     - 127.30 mV
+     - 127.34 mV
+     - -0.04 mV
+   * - ss
+     - 111.55 mV
+     - 111.60 mV
+     - -0.04 mV
+   * - ff
+     - 144.55 mV
+     - 144.58 mV
+     - -0.03 mV
+
+Findings of the review of the second and third stages
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Findings 29 to 32 concern the second output and the on-chip reference, which are not built yet, and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - After the fourth stage
+   * - 24
+     - A 5 Ohm load pulls about 260 mA through the follower, and nothing limits its current into a short.
+     - high
+     - ``echora_limit``: a 10 um replica finger of the follower on GATE and VOUT, fed from VIN through a 1 kOhm sense resistor and a thick cascode, whose drop is compared with a reference drop that folds back as VOUT falls. The excess pulls GATE down through a g5v0d10v5 NMOS.
+     - short_current and limit_threshold rows, every corner (``limit_short`` and ``limit_threshold`` benches), the limit's planted fault, run X
+     - Short current 21.0 / 14.7 / 28.9 mA at tt / ss / ff against 50 mA, and at most 23.9 mA at the crossings. Threshold 38.0 / 33.8 / 45.6 mA against 15 mA, and 19.4 mA at ss_hot_high. The fault (replica 1 um wide) is caught by short_current in run E. Met.
+   * - 25
+     - After the 5 Ohm overload is released at 1.98 V, VOUT reaches 1.971 V because GATE has wound up.
+     - medium
+     - The limit holds GATE where the replica sets it, so nothing winds up.
+     - release_overshoot and release_settle rows at each corner's supply and at 1.98 V (``limit_release`` bench), and ``vout_max_after_overload_v`` of the function bench
+     - Highest VOUT after the release 1.400 V at every corner and supply, back within 2 % in at most 2.20 us (ss, 1.98 V). The function bench reads 1.400 V at tt, ss and ff at both supplies. Met.
+   * - 26
+     - Undershoot at 100 C is 144 to 147 mV against 150 mV, and drawing the pass device and output wiring will add capacitance on GATE and VOUT.
+     - high
+     - Aim at 130 mV on the schematic. A stronger kick met it and was withdrawn because of the short (above); the kept kick is the third stage's.
+     - undershoot row at every corner, run X
+     - 127.3 / 111.6 / 144.6 mV at tt / ss / ff, 147.1 mV at sf_hot_high. Within 150 mV, aim missed.
+   * - 27
+     - Quiescent 245.0 uA leaves nothing for the reference or for extraction of the other blocks.
+     - high
+     - The breakdown above, then the divider at 30 uA and the amplifier tail at 24 units. The limit takes about 2 uA.
+     - quiescent row at tt, ``make breakdown``
+     - 220.9 uA at tt. Met. The quiescent row with the reference is not built yet.
+   * - 28
+     - Power-down 35.8 uA at ff, 28.4 uA of it the pass device's subthreshold current at the VIN/9 hold and 7.4 uA the ladder.
+     - high
+     - One hold ladder of seventeen 175 kOhm units tapped at 2/17 of VIN, a fast hold for a few microseconds after EN falls, and a 50 kOhm discharge. The pass device now leaks 20.9 uA with GATE at 0.231 V and VOUT at 27.5 mV.
+     - powerdown row at ff, ``make breakdown``, run X
+     - 21.6 uA at ff, 23.2 uA at sf_hot_high. Thin oxide at 1.98 V 1.750 V at worst in run E (our own row). Met. The row with both channels is not built yet.

@@ -15,32 +15,45 @@ The specification asks that each block's shortest bench run once, outside CI, at
 
 ## Commands
 
-- `make crossings JOBS=6`, which runs `signoff run benches/crossings.toml -j 6 --out build/crossings`, on commit 0a6ca3e (SIGNOFF PASS, 12 of 12 rows), after the flying capacitors grew to seven units and the kick's replica and bias branches were halved. The accuracy rows run nominal and with five mismatch samples at each crossing.
-- The first run of the crossings, on commits 3297d54 and 38beaf6 with five-unit flying capacitors, found VBOOST under the core's own bound at two crossings (below).
+- Run X: `make crossings JOBS=4`, which runs `signoff run benches/crossings.toml -j 4 --out build/crossings`, on commit 99c5c2a (SIGNOFF PASS, 18 of 18 rows, the quiescent row printed only). This is the circuit after the fourth stage: the 30 uA divider, the high-resistance gate hold, the current limit and the amplifier tail at 24 units. The accuracy rows run nominal and with five mismatch samples at each crossing.
+- The previous record, on commit 0a6ca3e before the fourth stage, read every row met too. The first run of the crossings, on commits 3297d54 and 38beaf6 with five-unit flying capacitors, found VBOOST under the core's own bound at two crossings (below).
 
 ## Figures
 
-Accuracy with five samples gives the worst sample, and the phase margin at load the lower of 1 and 10 mA. The quiescent current is bounded at the typical corner alone and is printed here only.
+Accuracy with five samples gives the worst sample, and the phase margin at load the lower of 1 and 10 mA. The quiescent current is bounded at the typical corner alone and is printed here only. All figures are from run X, on the extracted core with the other blocks from their schematic netlists.
 
 | Crossing | function % | gate clamp V | oxide V | wake-up us | undershoot mV | rejection dB | accuracy % | accuracy, 5 samples % | PM 1/10 mA deg | PM no load deg | Iq uA | power-down uA | VBOOST min V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_high | 0.231 | 1.068 | 1.734 | 1.70 | 145.5 | 32.7 | 0.231 | 0.472 | 85.4 | 59.5 | 256.4 | 18.7 | 3.559 |
-| ff_cold_low | 0.002 | 1.210 | 1.491 | 1.98 | 111.4 | 30.4 | 0.002 | 0.408 | 84.5 | 66.0 | 234.2 | 6.9 | 2.995 |
-| sf_cold_low | 0.002 | 1.155 | 1.494 | 2.24 | 112.6 | 30.2 | 0.002 | 0.412 | 85.2 | 66.3 | 205.5 | 5.9 | 3.062 |
-| fs_cold_low | 0.001 | 1.203 | 1.489 | 2.46 | 110.1 | 30.1 | 0.001 | 0.415 | 85.2 | 66.6 | 208.3 | 5.8 | 3.070 |
-| sf_hot_high | 0.103 | 1.006 | 1.737 | 1.48 | 146.7 | 32.6 | 0.103 | 0.369 | 84.6 | 58.8 | 283.7 | 36.5 | 3.479 |
-| fs_hot_high | 0.231 | 1.071 | 1.731 | 1.66 | 143.4 | 32.6 | 0.231 | 0.472 | 84.7 | 59.3 | 283.5 | 18.1 | 3.485 |
-| ss_passives_low | 0.002 | 1.171 | 1.485 | 2.50 | 113.2 | 30.7 | 0.002 | 0.406 | 84.6 | 66.2 | 233.7 | 6.9 | 2.985 |
-| ff_passives_high | 0.129 | 1.012 | 1.740 | 1.51 | 143.4 | 32.4 | 0.129 | 0.379 | 85.5 | 59.5 | 257.4 | 30.8 | 3.561 |
+| ss_hot_high | 0.263 | 1.067 | 1.749 | 1.78 | 145.9 | 32.5 | 0.263 | 0.444 | 85.6 | 57.0 | 232.2 | 10.4 | 3.588 |
+| ff_cold_low | 0.002 | 1.007 | 1.498 | 1.99 | 111.7 | 30.0 | 0.001 | 0.458 | 84.6 | 63.5 | 209.5 | 0.7 | 3.024 |
+| sf_cold_low | 0.002 | 1.001 | 1.499 | 2.28 | 112.9 | 29.9 | 0.002 | 0.457 | 85.3 | 64.4 | 184.1 | 0.7 | 3.089 |
+| fs_cold_low | 0.002 | 1.072 | 1.498 | 2.45 | 110.4 | 29.9 | 0.001 | 0.462 | 85.4 | 64.6 | 187.8 | 0.6 | 3.088 |
+| sf_hot_high | 0.117 | 1.005 | 1.753 | 1.52 | 147.1 | 32.3 | 0.117 | 0.417 | 84.8 | 56.6 | 256.4 | 23.2 | 3.514 |
+| fs_hot_high | 0.260 | 1.070 | 1.748 | 1.72 | 143.8 | 32.3 | 0.260 | 0.450 | 84.9 | 56.9 | 256.3 | 9.1 | 3.519 |
+| ss_passives_low | 0.002 | 1.067 | 1.498 | 2.50 | 113.6 | 30.3 | 0.002 | 0.457 | 84.6 | 63.7 | 208.9 | 0.7 | 3.016 |
+| ff_passives_high | 0.148 | 1.012 | 1.752 | 1.61 | 143.7 | 32.2 | 0.148 | 0.416 | 85.6 | 56.9 | 233.8 | 20.8 | 3.588 |
 
-Room left above the pass gate at 10 mA (VBOOST less GATE, lowest over twenty clock periods), from the core bench: 1.56 V at ss_hot_high, 0.98 V at ff_cold_low, 1.06 V at sf_cold_low, 1.00 V at fs_cold_low, 1.54 V at sf_hot_high, 1.48 V at fs_hot_high, 0.92 V at ss_passives_low, 1.61 V at ff_passives_high.
+The current limit at the same crossings, from the limit's short, threshold and release benches of run X. The short's oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on.
 
-Input error FB - VREF at 1 mA with no mismatch, from the regulation bench: between -0.30 mV (ss_hot_high and fs_hot_high) and -0.001 mV (fs_cold_low). The nominal output error at every crossing is at most 0.231 % (fs_hot_high and ss_hot_high), and most of that is load regulation at 100 C (2.64 mV from 1 to 10 mA).
+| Crossing | short current mA | oxide in the short V | threshold mA | VOUT after release V | back within 2 % us |
+|---|---|---|---|---|---|
+| ss_hot_high | 20.5 | 1.396 | 19.4 | 1.399 | 1.74 |
+| ff_cold_low | 22.3 | 1.668 | 44.5 | 1.400 | 1.32 |
+| sf_cold_low | 17.1 | 1.673 | 37.2 | 1.400 | 1.73 |
+| fs_cold_low | 19.5 | 1.731 | 40.1 | 1.400 | 1.59 |
+| sf_hot_high | 23.9 | 1.372 | 38.1 | 1.400 | 1.31 |
+| fs_hot_high | 23.2 | 1.397 | 39.8 | 1.399 | 1.52 |
+| ss_passives_low | 18.1 | 1.706 | 58.3 | 1.400 | 1.50 |
+| ff_passives_high | 21.1 | 1.391 | 33.0 | 1.400 | 1.76 |
+
+Rejection at the hot crossings runs at their own 1.98 V, so the row's 1.70 V condition is met at the cold crossings alone (29.9 to 30.3 dB). Room left above the pass gate at 10 mA and the input error of the regulation bench were not tabulated in run X.
 
 ## What missed, and what was done
 
-- **Undershoot margin at 1.98 V and 100 C.** sf_hot_high reads 146.7 mV and ss_hot_high 145.5 mV against 150 mV, the thinnest margins of any row at the crossings, slightly worse than the sign-off's ff corner (144.1 mV). Met, nothing mended.
-- **Quiescent current at hot crossings.** 283.7 uA at sf_hot_high and 283.5 uA at fs_hot_high. The specification bounds it at the typical corner alone, so this is printed, not judged.
-- **VBOOST, first run.** With five-unit flying capacitors, the lowest pump output read 2.782 V at ss_passives_low and 2.858 V at ff_cold_low, against the core's own bound of 2.9 V, while every row of the specification was met there (`signoff sim benches/crossings.toml core_vboost -j 6`, commit 38beaf6). Three attempts, recorded in the failure notes, lifted it, and the third was kept. It now reads 2.985 and 2.995 V there.
+- **Undershoot aim.** The fourth stage aimed at 130 mV at every crossing. Run X reads 147.1 mV at sf_hot_high, 145.9 mV at ss_hot_high and 143.7 to 143.8 mV at the other hot crossings, all within the specification's 150 mV but over the aim. A stronger kick that met the aim (123.4 to 128.4 mV at the hot crossings) was withdrawn because it drove GATE over the oxide limit in a short, as the failure notes describe.
+- **Power-down aim.** 23.2 uA at sf_hot_high and 20.8 uA at ff_passives_high, within the aim of 25 uA.
+- **Limit threshold at ss_hot_high.** 19.4 mA, the lowest of any crossing and 4.4 mA above its bound. The threshold folds back as VOUT falls, and at 1.98 V and 100 C on the slow corner the slow load ramp reaches the knee earliest.
+- **Quiescent current at hot crossings.** 256.4 uA at sf_hot_high and 256.3 uA at fs_hot_high. The specification bounds it at the typical corner alone, so this is printed, not judged.
+- **VBOOST, first run.** With five-unit flying capacitors, the lowest pump output read 2.782 V at ss_passives_low and 2.858 V at ff_cold_low, against the core's own bound of 2.9 V, while every row of the specification was met there (`signoff sim benches/crossings.toml core_vboost -j 6`, commit 38beaf6). Three attempts, recorded in the failure notes, lifted it, and the third was kept. Run X reads 3.016 and 3.024 V there.
 
 Every row is met at every crossing. No block stopped working at any crossing.
