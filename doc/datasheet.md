@@ -1,6 +1,6 @@
 # Echora datasheet
 
-Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance. A replica of the follower limits the output current to between 15 and 29 mA into a short. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
+Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance. A replica of the follower limits the current into a short to between 14.7 and 28.9 mA over the corners. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
 
 ## Pins
 
