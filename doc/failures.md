@@ -135,3 +135,6 @@ Once the limit and the kick of the last two notes met on one netlist, the short 
 | gain 60 with the gate clamp's diodes at four times their area | 16.9 mA | 1.793 V | 121.0 mV at ff |
 
 Every kick stronger than the old one left GATE less than 15 mV under the oxide limit in the short, or over it, while the old kick reads 1.780 V there. The schematic core reads about 8 mV under the extracted one in undershoot, so the bounded kicks would land near or over 130 mV once extracted. We went back to the old kick (ten-fold mirror, 4 pF, a 1.05 subtraction) and kept the amplifier tail at 24 units. On the drawn core that reads 14.7 mA and 1.780 V in the short at ss, and 144.6 mV of undershoot at ff and 145.9 mV at ss_hot_high. The undershoot aim of 130 mV is therefore missed. Its best figure with every row met is 144.6 mV at ff on the extracted core, and the short's oxide margin of 20 mV at ss and 1.98 V is what stops a stronger kick.
+
+## Core bench lost the limit
+Once the top level instantiated `echora_limit`, the core's own configuration (`signoff run signoff/core.toml`) failed its vboost row at every corner with "unknown subckt: echora_limit", and its pump fault then counted as caught by nothing. The core bench includes the other blocks' netlists by hand, since that configuration lists the core alone, and the limit's was not among them. The bench now includes `spice/echora_limit.spice`, and the configuration read SIGNOFF PASS again (VBOOST 3.13 V at ss).
