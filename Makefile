@@ -2,8 +2,14 @@
 SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
 PYTHON_EXE ?= python3
+
+# Every Python step runs in a virtual environment under build/, so that an
+# interpreter marked externally managed never gets packages installed into it.
+# Its bin/ leads PATH to give the benches' python3 post steps the same packages.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
@@ -17,7 +23,7 @@ DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core echora_lim
 all: netlists
 
 # typed-out schematics and symbols from their block sources, the drawn ones are left as they are
-schematics: $(SOURCES) xschem/generate.py
+schematics: $(SOURCES) xschem/generate.py $(PYTHON)
 	$(PYTHON) xschem/generate.py $(BLOCKS)
 
 # netlists of the listed cells, written by xschem
@@ -47,7 +53,7 @@ check-netlists:
 	$(MAKE) compare-netlists
 
 # netlists of the drawn blocks against those typed out before, comments, line breaks and instance order aside
-compare-netlists: netlists
+compare-netlists: netlists $(PYTHON)
 	$(PYTHON) xschem/compare_netlists.py spice tests/cases/netlists echora_core echora_enable
 
 # pictures of the drawn schematics for the documents, from xschem's SVG export because its PNG export needs a display
@@ -79,8 +85,11 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) doc/echora_core_layout.py $(LAYOUT_GDS) doc/echora_core_layout.png
 
+$(PYTHON):
+	python3 -m venv $(VENV)
+
 # numpy, scipy, pytest and matplotlib for the measurements and plots
-python-deps:
+python-deps: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 signoff: netlists layout
