@@ -16,7 +16,7 @@ BSHORT vout 0 I=v(vout)*v(short)/0.5
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(short) v(xdut.xopen.gate) v(xdut.xopen.xlimit.rd)
+save v(vin) v(vout) v(short) v(xdut.xopen.gate) v(xdut.xopen.xlimit.rd) v(xdut.xopen.vboost)
 tran 1n 7u 0 5n
 
 * settled current through the 0.5 Ohm, the static load left out
@@ -39,7 +39,12 @@ meas tran replica_gate_drain_max max replica_gate_drain from=4u to=7u
 meas tran replica_drain_source_max max replica_drain_source from=4u to=7u
 let oxide_stress_v = max(max(pass_gate_drain_max, gate_source_max), max(replica_gate_drain_max, replica_drain_source_max))
 
-print short_current_ma vout_short_v oxide_stress_v
+* what the gate clamp must hold, and what the short takes from the pump
+let gate_over_output = gate - v(vout)
+meas tran gate_over_output_max_v max gate_over_output from=4u to=7u
+meas tran vboost_min_v min v(xdut.xopen.vboost) from=4u to=7u
+
+print short_current_ma vout_short_v oxide_stress_v gate_over_output_max_v vboost_min_v
 print pass_gate_drain_max gate_source_max replica_gate_drain_max replica_drain_source_max
 .endc
 .end
