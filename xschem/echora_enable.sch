@@ -31,10 +31,10 @@ T {connects GATE to the hold tap in
 power-down, W/L 20 so that GATE
 follows the fast hold} 1940 -64 0 0 0.2 0.2 {}
 T {gate hold, two seventeenths of VIN} 1200 -330 0 0 0.3 0.3 {}
-T {175 kOhm units, 0.66 uA at 1.98 V, RH2 to
-RH17 the same unit as RH1. Ten times the
-old ladder's resistance, since the held
-gate draws no DC} 1560 -375 0 0 0.2 0.2 {}
+T {35 kOhm units, 3.3 uA at 1.98 V, RH2 to
+RH17 the same unit as RH1. The gate clamp
+draws about 0.5 uA from the held gate at ff
+and 100 C, so the tap is kept near 60 kOhm} 1560 -375 0 0 0.2 0.2 {}
 T {fast gate pull-down in power-down, to about
 one threshold, then the hold takes over} 2160 -330 0 0 0.3 0.3 {}
 T {diode-connected, stops near
@@ -50,13 +50,15 @@ its own Vgs} 2985 146 0 0 0.2 0.2 {}
 T {W/L 4, its drop is small
 against the 50 kOhm} 2990 296 0 0 0.2 0.2 {}
 T {wire load} 3195 216 0 0 0.2 0.2 {}
-T {50 by 50 um each, 1.6 V at
-25 uA at ss and -40 C} 2830 -125 0 0 0.2 0.2 {}
-T {rs_int=600 is the kit's discrete-model
-series term, 0.24 Ohm here. The
-combined value of 600e-12 reaches
-ngspice as 2.4e-13 Ohm, whose current
-moves in 0.5 mA steps} 2830 -5 0 0 0.2 0.2 {}
+T {2 mm at L=0.6 in two devices of 50
+fingers, since the kit's model bins end
+at 1 mm. With the body on VSS the knee
+sits above the follower's gate drive at
+VOUT = 1.40 V and falls as a short pulls
+VOUT down, so it carries C_G's charge in a
+1 ns short below 1.6 V at ss and -40 C.
+L=0.6 keeps its leak under 1 uA at 10 mA
+at ff and 100 C} 2830 -170 0 0 0.2 0.2 {}
 T {echora_enable} 0 -400 0 0 0.4 0.4 {}
 T {fast hold at power-down entry} 1200 420 0 0 0.3 0.3 {}
 T {ON_H delayed by 1.2 MOhm into 3.3 pF.
@@ -92,35 +94,35 @@ C {lab_wire.sym} 800 -80 0 0 {name=l2 sig_type=std_logic lab=OFF_H}
 C {lab_pin.sym} 700 -170 0 0 {name=l3 sig_type=std_logic lab=ON_H}
 C {lab_pin.sym} 1000 170 0 0 {name=l4 sig_type=std_logic lab=OFF}
 C {capa.sym} 1100 60 0 0 {name=C_wire_ON_H value=20f m=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -190 2 1 {name=RH1 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 2 1 {name=RH2 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -190 2 1 {name=RH1 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 2 1 {name=RH2 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -145 0 1 {name=l5 sig_type=std_logic lab=H1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -10 2 1 {name=RH3 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -10 2 1 {name=RH3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -55 0 1 {name=l6 sig_type=std_logic lab=H2}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 80 2 1 {name=RH4 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 80 2 1 {name=RH4 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 35 0 1 {name=l7 sig_type=std_logic lab=H3}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 170 2 1 {name=RH5 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 170 2 1 {name=RH5 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 125 0 1 {name=l8 sig_type=std_logic lab=H4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 260 2 1 {name=RH6 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 260 2 1 {name=RH6 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 215 0 1 {name=l9 sig_type=std_logic lab=H5}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -190 2 1 {name=RH7 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -100 2 1 {name=RH8 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -190 2 1 {name=RH7 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -100 2 1 {name=RH8 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 -145 0 1 {name=l10 sig_type=std_logic lab=H7}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -10 2 1 {name=RH9 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -10 2 1 {name=RH9 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 -55 0 1 {name=l11 sig_type=std_logic lab=H8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 2 1 {name=RH10 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 2 1 {name=RH10 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 35 0 1 {name=l12 sig_type=std_logic lab=H9}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 170 2 1 {name=RH11 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 170 2 1 {name=RH11 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 125 0 1 {name=l13 sig_type=std_logic lab=H10}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 2 1 {name=RH12 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 2 1 {name=RH12 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 215 0 1 {name=l14 sig_type=std_logic lab=H11}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -190 2 1 {name=RH13 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -100 2 1 {name=RH14 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -190 2 1 {name=RH13 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -100 2 1 {name=RH14 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 -145 0 1 {name=l15 sig_type=std_logic lab=H13}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -10 2 1 {name=RH15 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -10 2 1 {name=RH15 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 -55 0 1 {name=l16 sig_type=std_logic lab=H14}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 80 2 1 {name=RH16 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 170 2 1 {name=RH17 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 80 2 1 {name=RH16 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 170 2 1 {name=RH17 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 125 0 1 {name=l17 sig_type=std_logic lab=H16}
 C {lab_wire.sym} 1340 320 0 0 {name=l18 sig_type=std_logic lab=H6}
 C {lab_wire.sym} 1560 320 0 0 {name=l19 sig_type=std_logic lab=H12}
@@ -137,10 +139,10 @@ C {lab_pin.sym} 2330 -60 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2180 60 0 0 {name=l27 sig_type=std_logic lab=OFF}
 C {capa.sym} 2420 -120 0 0 {name=C_wire_GATE value=40f m=1}
-C {sky130_fd_pr/diode.sym} 2720 -100 2 0 {name=DC1 model=diode_pd2nw_05v5 area=2500 perim=200 spiceprefix=X rs_int=600 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
-C {sky130_fd_pr/diode.sym} 2720 20 2 0 {name=DC2 model=diode_pd2nw_05v5 area=2500 perim=200 spiceprefix=X rs_int=600 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
-C {lab_wire.sym} 2640 -40 0 0 {name=l28 sig_type=std_logic lab=CLAMP}
-C {capa.sym} 2520 20 0 0 {name=C_wire_CLAMP value=30f m=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -30 0 0 {name=MC1 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2650 -30 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 -30 0 0 {name=MC2 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2770 -30 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2860 170 2 1 {name=RD L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 260 0 0 {name=MD W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 2975 215 0 0 {name=l29 sig_type=std_logic lab=DISCHARGE}
@@ -274,13 +276,17 @@ N 2220 60 2220 90 {}
 N 2220 90 2220 360 {}
 N 2420 -150 2420 -180 {}
 N 2420 -90 2420 360 {}
-N 2720 -130 2720 -180 {}
-N 2720 -70 2720 -10 {}
-N 2720 50 2720 120 {}
-N 2720 120 3280 120 {}
-N 2520 -10 2520 -40 {}
-N 2520 -40 2720 -40 {}
-N 2520 50 2520 360 {}
+N 2620 -60 2620 -180 {}
+N 2580 -30 2580 -100 {}
+N 2580 -100 2620 -100 {}
+N 2620 -30 2650 -30 {}
+N 2620 0 2620 120 {}
+N 2740 -60 2740 -180 {}
+N 2700 -30 2700 -100 {}
+N 2700 -100 2740 -100 {}
+N 2740 -30 2770 -30 {}
+N 2740 0 2740 120 {}
+N 2620 120 3280 120 {}
 N 2860 140 2860 120 {}
 N 2860 200 2860 215 {}
 N 2860 215 2980 215 {}
