@@ -19,7 +19,7 @@ BOVERLOAD vout 0 I=v(vout)*v(overload)/5
 
 .control
 set num_threads=1
-save v(en) v(vin) v(vout) v(xdut.xopen.gate) v(xdut.xopen.vboost)
+save v(en) v(vin) v(vout) v(xdut.xopen.gate) v(xdut.xopen.vboost) @m.xdut.xopen.xenable.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xenable.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 1n 24u 0 5n
 
 let gate = v(xdut.xopen.gate)
@@ -48,12 +48,19 @@ meas tran gate_over_drain_max max gate_over_drain from=0 to=24u
 meas tran output_over_gate_max max output_over_gate from=0 to=24u
 let oxide_stress_v = max(max(drain_over_gate_max, gate_over_drain_max), max(gate_over_output_max_v, output_over_gate_max))
 
+* gate clamp during the wake-up, where GATE stands highest over VOUT
+let clamp_current = @m.xdut.xopen.xenable.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xopen.xenable.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+meas tran wake_gate_over_output_v max gate_over_output from=1u to=7u
+meas tran clamp_wake_a max clamp_current from=1u to=7u
+let clamp_wake_ua = 1e6 * clamp_wake_a
+
 * power-down
 meas tran vout_min_v min v(vout) from=0 to=24u
 meas tran vout_off_v avg v(vout) from=23u to=24u
 
 print vout_error_pct gate_over_output_max_v oxide_stress_v vout_min_v vout_off_v
 print v_1ma v_10ma v_back v_recovered vout_max_after_overload_v
+print wake_gate_over_output_v clamp_wake_ua
 
 set wr_singlescale
 set wr_vecnames
