@@ -31,10 +31,10 @@ T {connects GATE to the hold tap in
 power-down, W/L 20 so that GATE
 follows the fast hold} 1940 -64 0 0 0.2 0.2 {}
 T {gate hold, two seventeenths of VIN} 1200 -330 0 0 0.3 0.3 {}
-T {35 kOhm units, 3.3 uA at 1.98 V, RH2 to
+T {39 kOhm units, 3.0 uA at 1.98 V, RH2 to
 RH17 the same unit as RH1. The gate clamp
 draws about 0.5 uA from the held gate at ff
-and 100 C, so the tap is kept near 60 kOhm} 1560 -375 0 0 0.2 0.2 {}
+and 100 C, so the tap is kept near 70 kOhm} 1560 -375 0 0 0.2 0.2 {}
 T {fast gate pull-down in power-down, to about
 one threshold, then the hold takes over} 2160 -330 0 0 0.3 0.3 {}
 T {diode-connected, stops near
@@ -42,7 +42,6 @@ T {diode-connected, stops near
 T {on in power-down only} 2230 96 0 0 0.2 0.2 {}
 T {wire load} 2435 -84 0 0 0.2 0.2 {}
 T {gate clamp} 2660 -330 0 0 0.3 0.3 {}
-T {wire load} 2535 56 0 0 0.2 0.2 {}
 T {output discharge} 2860 84 0 0 0.3 0.3 {}
 T {50 kOhm, so the pass device's
 leak lifts VOUT a little and cuts
@@ -58,7 +57,7 @@ VOUT = 1.40 V and falls as a short pulls
 VOUT down, so it carries C_G's charge in a
 1 ns short below 1.6 V at ss and -40 C.
 L=0.6 keeps its leak under 1 uA at 10 mA
-at ff and 100 C} 2830 -170 0 0 0.2 0.2 {}
+at ff and 100 C} 2930 -165 0 0 0.2 0.2 {}
 T {echora_enable} 0 -400 0 0 0.4 0.4 {}
 T {fast hold at power-down entry} 1200 420 0 0 0.3 0.3 {}
 T {ON_H delayed by 1.2 MOhm into 3.3 pF.
@@ -139,10 +138,10 @@ C {lab_pin.sym} 2330 -60 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2180 60 0 0 {name=l27 sig_type=std_logic lab=OFF}
 C {capa.sym} 2420 -120 0 0 {name=C_wire_GATE value=40f m=1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -30 0 0 {name=MC1 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2650 -30 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 -30 0 0 {name=MC2 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2770 -30 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2540 -30 0 0 {name=MC1 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2670 -30 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2760 -30 0 0 {name=MC2 W=1000 L=0.6 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2890 -30 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2860 170 2 1 {name=RD L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 260 0 0 {name=MD W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 2975 215 0 0 {name=l29 sig_type=std_logic lab=DISCHARGE}
@@ -276,17 +275,17 @@ N 2220 60 2220 90 {}
 N 2220 90 2220 360 {}
 N 2420 -150 2420 -180 {}
 N 2420 -90 2420 360 {}
-N 2620 -60 2620 -180 {}
-N 2580 -30 2580 -100 {}
-N 2580 -100 2620 -100 {}
-N 2620 -30 2650 -30 {}
-N 2620 0 2620 120 {}
-N 2740 -60 2740 -180 {}
-N 2700 -30 2700 -100 {}
-N 2700 -100 2740 -100 {}
-N 2740 -30 2770 -30 {}
-N 2740 0 2740 120 {}
-N 2620 120 3280 120 {}
+N 2560 -60 2560 -180 {}
+N 2520 -30 2520 -100 {}
+N 2520 -100 2560 -100 {}
+N 2560 -30 2670 -30 {}
+N 2560 0 2560 120 {}
+N 2780 -60 2780 -180 {}
+N 2740 -30 2740 -100 {}
+N 2740 -100 2780 -100 {}
+N 2780 -30 2890 -30 {}
+N 2780 0 2780 120 {}
+N 2560 120 3280 120 {}
 N 2860 140 2860 120 {}
 N 2860 200 2860 215 {}
 N 2860 215 2980 215 {}
