@@ -31,10 +31,10 @@ T {connects GATE to the hold tap in
 power-down, W/L 20 so that GATE
 follows the fast hold} 1940 -64 0 0 0.2 0.2 {}
 T {gate hold, two seventeenths of VIN} 1200 -330 0 0 0.3 0.3 {}
-T {39 kOhm units, 3.0 uA at 1.98 V, RH2 to
+T {30 kOhm units, 3.8 uA at 1.98 V, RH2 to
 RH17 the same unit as RH1. The gate clamp
-draws about 0.5 uA from the held gate at ff
-and 100 C, so the tap is kept near 70 kOhm} 1560 -375 0 0 0.2 0.2 {}
+draws about 0.5 uA from the held gate at
+100 C, so the tap is kept near 54 kOhm} 1560 -375 0 0 0.2 0.2 {}
 T {fast gate pull-down in power-down, to about
 one threshold, then the hold takes over} 2160 -330 0 0 0.3 0.3 {}
 T {diode-connected, stops near
@@ -93,35 +93,35 @@ C {lab_wire.sym} 800 -80 0 0 {name=l2 sig_type=std_logic lab=OFF_H}
 C {lab_pin.sym} 700 -170 0 0 {name=l3 sig_type=std_logic lab=ON_H}
 C {lab_pin.sym} 1000 170 0 0 {name=l4 sig_type=std_logic lab=OFF}
 C {capa.sym} 1100 60 0 0 {name=C_wire_ON_H value=20f m=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -190 2 1 {name=RH1 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 2 1 {name=RH2 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -190 2 1 {name=RH1 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 2 1 {name=RH2 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -145 0 1 {name=l5 sig_type=std_logic lab=H1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -10 2 1 {name=RH3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -10 2 1 {name=RH3 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 -55 0 1 {name=l6 sig_type=std_logic lab=H2}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 80 2 1 {name=RH4 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 80 2 1 {name=RH4 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 35 0 1 {name=l7 sig_type=std_logic lab=H3}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 170 2 1 {name=RH5 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 170 2 1 {name=RH5 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 125 0 1 {name=l8 sig_type=std_logic lab=H4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 260 2 1 {name=RH6 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 260 2 1 {name=RH6 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1300 215 0 1 {name=l9 sig_type=std_logic lab=H5}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -190 2 1 {name=RH7 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -100 2 1 {name=RH8 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -190 2 1 {name=RH7 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -100 2 1 {name=RH8 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 -145 0 1 {name=l10 sig_type=std_logic lab=H7}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -10 2 1 {name=RH9 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -10 2 1 {name=RH9 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 -55 0 1 {name=l11 sig_type=std_logic lab=H8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 2 1 {name=RH10 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 2 1 {name=RH10 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 35 0 1 {name=l12 sig_type=std_logic lab=H9}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 170 2 1 {name=RH11 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 170 2 1 {name=RH11 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 125 0 1 {name=l13 sig_type=std_logic lab=H10}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 2 1 {name=RH12 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 2 1 {name=RH12 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1520 215 0 1 {name=l14 sig_type=std_logic lab=H11}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -190 2 1 {name=RH13 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -100 2 1 {name=RH14 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -190 2 1 {name=RH13 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -100 2 1 {name=RH14 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 -145 0 1 {name=l15 sig_type=std_logic lab=H13}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -10 2 1 {name=RH15 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -10 2 1 {name=RH15 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 -55 0 1 {name=l16 sig_type=std_logic lab=H14}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 80 2 1 {name=RH16 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1740 170 2 1 {name=RH17 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 80 2 1 {name=RH16 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 170 2 1 {name=RH17 L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_wire.sym} 1740 125 0 1 {name=l17 sig_type=std_logic lab=H16}
 C {lab_wire.sym} 1340 320 0 0 {name=l18 sig_type=std_logic lab=H6}
 C {lab_wire.sym} 1560 320 0 0 {name=l19 sig_type=std_logic lab=H12}

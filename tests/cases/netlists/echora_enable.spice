@@ -17,23 +17,23 @@ XML3 OFF_H ON_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad='int(
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XML4 ON_H OFF_H VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRH1 VIN H1 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH2 H1 H2 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH3 H2 H3 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH4 H3 H4 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH5 H4 H5 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH6 H5 H6 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH7 H6 H7 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH8 H7 H8 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH9 H8 H9 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH10 H9 H10 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH11 H10 H11 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH12 H11 H12 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH13 H12 H13 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH14 H13 H14 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH15 H14 HOLD VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH16 HOLD H16 VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
-XRH17 H16 HOLD_LOW VSS sky130_fd_pr__res_high_po_0p35 L=35 mult=1 m=1
+XRH1 VIN H1 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH2 H1 H2 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH3 H2 H3 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH4 H3 H4 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH5 H4 H5 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH6 H5 H6 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH7 H6 H7 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH8 H7 H8 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH9 H8 H9 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH10 H9 H10 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH11 H10 H11 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH12 H11 H12 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH13 H12 H13 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH14 H13 H14 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH15 H14 HOLD VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH16 HOLD H16 VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
+XRH17 H16 HOLD_LOW VSS sky130_fd_pr__res_high_po_0p35 L=27 mult=1 m=1
 XMH1 HOLD_LOW OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMH2 GATE OFF HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
