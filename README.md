@@ -13,7 +13,7 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
             │     ▲ kick from VOUT          C_G  │ source  │ down      │
             │     │                         60 pF├─────────┴─┬─────────┴──► VOUT
             │     └─────────────────────────────┤   clamp    │
-            │                                    │  (2 diodes)├─ 100 pF
+            │                                    │   (NMOS)   ├─ 100 pF
             └──────────────── divider 2:1 ◄──────┘            │
  EN ──► enable: buffer, level shift, gate hold and pull-down, output discharge
 ```
@@ -23,7 +23,7 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
 | echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST, drawn by `layout/echora_core.tcl` |
 | echora_pass | `xschem/echora_pass.sch` | follower of W/L 3000/0.5, 60 pF gate capacitor, well diodes |
 | echora_divider | `xschem/echora_divider.sch` | 2:1 res_high_po divider, 23.3 kOhm arms, 30 uA |
-| echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at 2/17 of VIN from a 3 MOhm ladder with a fast hold at power-down entry, gate pull-down, 50 kOhm output discharge, gate clamp |
+| echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at 2/17 of VIN from a 520 kOhm ladder with a fast hold at power-down entry, gate pull-down, 50 kOhm output discharge, gate clamp of a diode-connected thick NMOS 2 mm wide with its body on VSS |
 | echora_limit | `xschem/echora_limit.sch` | current limit: a 10 um replica finger of the follower sensed from VIN through 1 kOhm, a threshold that folds back with VOUT, and a pull-down on GATE |
 | echora_output_cap | `xschem/echora_output_cap.sch` | 100 pF of cap_mim_m3_1 |
 
@@ -62,6 +62,8 @@ The datasheet, `doc/datasheet.md`, holds every row with its typical and worst fi
 
 The untrimmed error budget (`make budget` on run E) is 1.77 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss. The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) meet every row. Of the aims we set before the rest is drawn, the quiescent current (220.9 uA against 225 uA), the power-down current (21.6 uA against 25 uA), the rejection (28.4 dB against 28 dB) and the wake-up (2.71 us against 4 us) are met, and the undershoot (144.6 mV against 130 mV) is missed, as `doc/design_review.rst` and `doc/failures.md` record.
 
+The gate clamp, the gate hold's ladder and the short benches changed after run E, and no whole sign-off has run on them yet. Their figures so far come from single-bench runs (`signoff sim`) on the extracted core with the other blocks schematic, listed in `doc/failures.md`. With the new clamp the hard-short bench (0.1 Ohm, 1 ns edges) reads at most 1.551 V from GATE to VOUT over the corners and crossings (fs_cold_low), and the limit's short bench at most 1.303 V (fs_cold_low).
+
 ## Running it
 
 The project needs ngspice 45, xschem, magic, netgen, klayout, openvaf and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Python 3 with pip. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off, and an OPEN verdict means that every failure is listed in `signoff/pending`.
@@ -84,7 +86,7 @@ Longer runs, outside CI: `make breakdown` (the input current split by block at n
 
 ## Notes on the kit models
 
-The combined sky130 diode models carry series terms of 600e-12 and 900e-12 that ngspice divides by the area in square microns, giving about 1e-13 Ohm. The current of such a diode then moves in steps of 0.5 mA, which stalled the transient at the clamp and put current from no source into VOUT through the pass device's well diodes. The clamp diodes pass `rs_int=600`, the kit's discrete-model value, and `benches/sources.spice` sets the well diodes' series term to 900 with `altermod`. A bench whose models did not take that value stops with no figure. `doc/failures.md` has the full story of these and the other design failures.
+The combined sky130 diode models carry series terms of 600e-12 and 900e-12 that ngspice divides by the area in square microns, giving about 1e-13 Ohm. The current of such a diode then moves in steps of 0.5 mA, which stalled the transient at the former diode clamp and put current from no source into VOUT through the pass device's well diodes. `benches/sources.spice` sets the well diodes' series term to 900, the kit's discrete-model value, with `altermod`. A bench whose models did not take that value stops with no figure. `doc/failures.md` has the full story of these and the other design failures.
 
 ## Repository
 

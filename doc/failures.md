@@ -138,3 +138,37 @@ Every kick stronger than the old one left GATE less than 15 mV under the oxide l
 
 ## Core bench lost the limit
 Once the top level instantiated `echora_limit`, the core's own configuration (`signoff run signoff/core.toml`) failed its vboost row at every corner with "unknown subckt: echora_limit", and its pump fault then counted as caught by nothing. The core bench includes the other blocks' netlists by hand, since that configuration lists the core alone, and the limit's was not among them. The bench now includes `spice/echora_limit.spice`, and the configuration read SIGNOFF PASS again (VBOOST 3.13 V at ss).
+
+## Gate over the clamp's limit in a short, from a diode clamp that knees too late
+The limit's short bench at ss and 1.98 V read 1.780 V from GATE to VOUT (`signoff sim signoff/echora.toml limit_short --corner ss --at vdd=1.98`), and the new hard-short bench, 0.1 Ohm with 1 ns edges after waking at 10 mA, read 1.881 V (`signoff sim signoff/echora.toml short_hard --corner ss --at vdd=1.98`), against the clamp's 1.6 V. C_G returns to VSS and holds GATE while the short pulls VOUT down, so the clamp must carry C_G's charge, near 90 mA during a 1 ns edge. Two p+/n-well diodes in series need most of 1.6 V at -40 C before they conduct at all. The clamp is now a diode-connected nfet_g5v0d10v5 from GATE to VOUT with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, and the knee falls as the short pulls VOUT down, which is when the clamp must conduct. One instance of 2 mm found no model, as the pass device did, because the kit bins by total width up to 1 mm, so the clamp is drawn as two devices of 1000 um in 50 fingers. Each attempt was run on the extracted core with the other blocks schematic. A range of clamp current spans ten mismatch samples, and a single value is the nominal run:
+
+| Attempt | Clamp | GATE over VOUT at ss, 1.98 V, 0.5 Ohm / 0.1 Ohm short | Clamp current at 10 mA, ff, 1.98 V | Undershoot at ff |
+|---|---|---|---|---|
+| 1 | two p+/n-well diodes of 50 by 50 um, as built | 1.780 / 1.881 V | 0.47 uA | 144.6 mV |
+| 2 | NMOS, 2 mm at L=0.5 | 1.231 / 1.502 V | 1.57 to 1.62 uA | 143.9 mV |
+| 3 | NMOS, 3 mm at L=0.6 | 1.262 / 1.501 V | 0.52 uA | 144.5 mV |
+| 4 | NMOS, 2 mm at L=0.6 | 1.286 / 1.544 V | 0.34 to 0.35 uA | 143.8 mV |
+
+The second drew 1.57 to 1.62 uA from GATE at 10 mA over ten mismatch samples at ff and 1.98 V (1.74 to 1.79 uA at 1.70 V), which the amplifier has to supply, and the load regulation at ff grew from 1.3 mV to 4.7 to 6.0 mV (`signoff sim signoff/echora.toml regulation --corner ff --at vdd=1.70,1.98`). A length of 0.6 um raises the knee at VOUT = 1.40 V by about 90 mV at ff and 100 C, which cuts that current by four to five times, and costs about 0.1 V of drive in a short at ss and -40 C. The third held the short as well as the second and added 0.7 mV of undershoot against the fourth. The fourth was kept, because every extra micron of clamp also leaks into the held gate in power-down (next note). Its worst GATE over VOUT is 1.546 V in the hard short at ss and 1.70 V, and 1.551 V at the fs_cold_low crossing (`signoff sim benches/crossings.toml short_hard --corner fs_cold_low`). The undershoot at ff fell by 0.8 mV against the diodes, rather than rising with the clamp's capacitance from GATE to VOUT. We did not separate the cause, but the diodes' series junction capacitance from GATE to VOUT was likely larger than the capacitance of the new device, which stays in weak inversion with its body on VSS.
+
+## Held gate pulled down by the clamp in power-down
+With the NMOS clamp of 2 mm at L=0.5, the function bench at ff read 1.822 V across the pass device's gate-drain oxide against 1.8 V (`signoff sim signoff/echora.toml function --corner ff`). In power-down GATE is held at 2/17 of VIN through the ladder's tap, about 310 kOhm, and VOUT is discharged to a few tens of mV. At ff and 100 C the clamp already draws a few tenths of a microamp at 0.15 to 0.2 V, and it pulled GATE from 0.233 V down to 0.158 V. A longer channel does not help here, since VOUT is near VSS and the body effect that raises the knee in normal operation is gone. Note that the clamp then also holds GATE within about 0.2 V of VOUT, so a hold tap set higher would not lift GATE much at ff. The ladder was made stiffer instead. Each change was run with the function bench at ff on the extracted core:
+
+| Clamp | Hold ladder | GATE in power-down | Oxide stress |
+|---|---|---|---|
+| 2 mm, L=0.5 | 17 units of L=175 (3.3 MOhm), as built | 0.158 V | 1.822 V |
+| 3 mm, L=0.6 | 3.3 MOhm | 0.136 V | 1.845 V |
+| 3 mm, L=0.6 | units of L=58 (1.1 MOhm) | 0.181 V | 1.799 V |
+| 2 mm, L=0.6 | units of L=35 (670 kOhm) | 0.212 V | 1.768 V |
+
+The last met the row at ff, but the sf_hot_high crossing then read 1.795 V (`signoff sim benches/crossings.toml function --corner sf_hot_high`). There the clamp leaks about as much as at ff, while the ladder's resistors sit at their typical value. A stiffer ladder lifts GATE, and the pass device, whose leak makes up most of the power-down current at the hot corners, then leaks more. Four ladders were tried with the 2 mm clamp, each with the function bench (oxide) and the powerdown bench (current) on the extracted core:
+
+| Hold ladder | Oxide stress, sf_hot_high | Power-down, sf_hot_high | Oxide stress, ff | Power-down, ff |
+|---|---|---|---|---|
+| 3.3 MOhm with the diode clamp, as built | 1.753 V | 23.2 uA | 1.750 V | 21.6 uA |
+| units of L=35 (670 kOhm) | 1.795 V | 15.4 uA | 1.768 V | 19.5 uA |
+| units of L=27 (520 kOhm) | 1.785 V | 18.6 uA | 1.759 V | 22.7 uA |
+| units of L=20 (380 kOhm) | 1.773 V | 22.8 uA | 1.749 V | 27.0 uA |
+| units of L=12 (240 kOhm) | 1.752 V | 32.3 uA | not run | not run |
+
+The units of L=27 were kept. They leave 15 mV of oxide margin at sf_hot_high and keep the power-down current at ff under our aim of 25 uA, which the second output will need. The ladder of L=20 units buys 12 mV more margin for 4.3 uA at ff. The as-built figures at sf_hot_high are from the crossings record (run X).
