@@ -26,7 +26,7 @@ set caprow {
     {XPUMP.XCR.3 cap 30 30 3 VBOOST VSS}
     {XBIAS.XCBP cap 22 22 2 VBP VBOOST}
     {XAMP.XCKV cap 22 22 2 KV VSS}
-    {XAMP.XCK cap 30 33 2 KS VOUT}
+    {XAMP.XCK cap 40 33 6 KS VOUT}
 }
 
 # pump, mirrored about its centre line, phase 1 on the left
@@ -153,24 +153,40 @@ set amp_cascode {
     {XAMP.XM6 n 10 1 1 GATE VCN X2 VSS}
 }
 
-# Every device on KD sits in this row to keep KD on one short track, off the
-# spine. The 21 to 10 source pair is cut into units of seven and five fingers,
-# mirror-symmetric with XMKI in the middle.
-set amp_kick [concat {
+# Every device on KD sits side by side in this row, so that KD takes one short
+# track next to the devices and stays off the spine. KD's wiring capacitance
+# sets how late the kick comes on, about 1 mV of undershoot for each 6 fF.
+set amp_kick {
+    {XAMP.XMKQ p 256 0.5 32 KB KB KR VBOOST}
+    {XAMP.XMKR p 2 0.5 1 KR KR VBOOST VBOOST}
+    {XAMP.XMKU p 5 0.5 1 VSS KB KD VBOOST}
     {XAMP.XMD2 p 1 0.5 1 KD ON_H VBOOST VBOOST}
-    {XAMP.XMK  p 20 0.5 5 GATE KD VBOOST VBOOST}
-    {XAMP.XMKD p 2 0.5 1 KD KD VBOOST VBOOST}
-    {XAMP.XMKC n 30 0.5 3 KD KV KS VSS}
-} [interleave xBABABx VBOOST \
-    {XAMP.XMKJ p 20 4 10 KT KT VBOOST VBOOST} \
-    {XAMP.XMKI p 42 4 21 KD KT VBOOST VBOOST}]]
+    {XAMP.XMKD p 1 0.5 1 KD KD VBOOST VBOOST}
+    {XAMP.XMK  p 60 0.5 5 GATE KD VBOOST VBOOST}
+    {XAMP.XMKH p 2 0.5 1 KD PK VBOOST VBOOST}
+    {XAMP.XMKF n 4 0.5 1 VBOOST KT KD VSS}
+    {XAMP.XMKG p 8 0.5 2 KC PKB KD VBOOST}
+    {XAMP.XMKC n 30 0.5 3 KC KV KS VSS}
+    {XAMP.XMKE p 16 0.5 4 KD VCP KE VBOOST}
+    {XAMP.XMKI p 50 4 25 KE KT VBOOST VBOOST}
+    {XAMP.XMKJ p 20 4 10 KT KT VBOOST VBOOST}
+}
 
 # stage sink and its copy, one finger a unit
 set amp_kick_sink [concat [interleave xAABABABAAx VSS \
     {XAMP.XMKS n 24 8 6 KS VBN VSS VSS} \
     {XAMP.XMKT n 12 8 3 KT VBN VSS VSS}] {
     {XAMP.XMKB n 1 8 1 KV KV VSS VSS}
+    {XAMP.XMKN n 1 16 1 KB VBN VSS VSS}
 }]
+
+# park detector and its inverter
+set amp_park {
+    {XAMP.XMKW n 4 0.5 1 PK GATE VOUT VSS}
+    {XAMP.XMKX p 2 4 1 PK VBP VBOOST VBOOST}
+    {XAMP.XMKY p 2 0.5 1 PKB PK VBOOST VBOOST}
+    {XAMP.XMKZ n 2 4 1 PKB VBN VSS VSS}
+}
 
 # row name, devices, centred on the pump axis or packed from the left
 set rows [list \
@@ -186,12 +202,16 @@ set rows [list \
     [list amp_cascode $amp_cascode left] \
     [list amp_kick $amp_kick left] \
     [list amp_kick_sink $amp_kick_sink left] \
+    [list amp_park $amp_park left] \
     [list amp_nmirror $amp_nmirror left] \
     [list bias_res $bias_res left]]
 
 # Geometry
 
 set gap 2.0
+
+# nets that take the track nearest their row, for the least wiring capacitance
+set top_tracks {KD}
 set track_pitch 1.0
 set track_width 0.5
 set stub_width 0.2
@@ -414,11 +434,15 @@ proc cap_height {columns} {
 
 # Assign tracks under a row and drop its stubs; return the channel's bottom.
 proc draw_channel {taps top} {
-    global track_pitch channels
+    global track_pitch channels top_tracks
     set nets {}
     foreach t $taps {
         set net [lindex $t 2]
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    foreach net [lreverse $top_tracks] {
+        set i [lsearch -exact $nets $net]
+        if {$i > 0} {set nets [linsert [lreplace $nets $i $i] 0 $net]}
     }
     set y [expr {$top - 1.0}]
     set tracks {}

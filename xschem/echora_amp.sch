@@ -10,21 +10,21 @@ T {diode at the current density
 of the cascode bias MN4} 230 156 0 0 0.2 0.2 {}
 T {2 pF holds the common gate
 still while its source falls} 15 25 0 0 0.2 0.2 {}
-T {ten times
+T {sixty times
 the diode} 470 -324 0 1 0.2 0.2 {}
-T {mirror diode, shortest length for
-the least charge on KD. It carries
-no rest, so its matching does
-not matter} 630 -324 0 0 0.2 0.2 {}
+T {mirror diode, the smallest device
+for the least charge on KD. It rests
+at a few nA, so its matching
+does not matter} 630 -324 0 0 0.2 0.2 {}
 T {power-down: turns
 the kick mirror off} 870 -324 0 0 0.2 0.2 {}
-T {4 pF, 0.56 pC
-for a 140 mV fall} 985 40 0 0 0.2 0.2 {}
-T {21 units against MKJ's 10 on a
-half copy: 1.05 times the stage's
-rest, so the diode stays off over
-skew and mismatch yet KD moves
-little before it conducts} 1150 -335 0 0 0.2 0.2 {}
+T {16 pF, 2 pC
+for a 130 mV fall} 985 40 0 0 0.2 0.2 {}
+T {25 units against MKJ's 10 on a
+half copy: 1.25 times the stage's
+rest. The excess leaves KD through
+MKU, and a slow fall of VOUT, as
+after an overload, stays under it} 1150 -335 0 0 0.2 0.2 {}
 T {10 units, turns that
 copy toward VBOOST} 1370 -324 0 0 0.2 0.2 {}
 T {W/L 60 stays near weak inversion
@@ -40,9 +40,20 @@ T {half of MKS at its finger width,
 so the source above the mirror
 follows the stage's rest by construction} 1370 156 0 0 0.2 0.2 {}
 T {gate kick} 0 -640 0 0 0.3 0.3 {}
-T {A common-gate stage from VOUT, mirrored ten times into GATE beside the slewing source M10. A slow source, a half copy of the stage's rest turned up by 2.1,
-feeds the mirror input more than the stage takes, so at rest the mirror diode is off and the kick puts no current, and no spread, into GATE.
-A fall of VOUT lifts the stage's current above that source within a few mV and turns the mirror on, and a rise of VOUT in wake-up turns it further off.} 0 -605 0 0 0.2 0.2 {}
+T {A common-gate stage from VOUT, mirrored sixty times into GATE beside the slewing source M10. A slow source, a half copy of the stage's rest turned up by 2.1,
+feeds the mirror input a little more than the stage takes. The excess leaves KD through the follower MKU, which holds KD just short of the diode's
+threshold, so at rest the mirror puts only about 0.1 uA into GATE. A fall of VOUT lifts the stage's current above that source, turns MKU off and the
+mirror on within the 10 ns edge, and a rise of VOUT in wake-up turns it further off.} 0 -605 0 0 0.2 0.2 {}
+T {cascode on VCP keeps MKI's
+drain capacitance off KD} 1250 400 0 0 0.2 0.2 {}
+T {replica of MKD at twice
+its width} 250 380 0 0 0.2 0.2 {}
+T {replica of MKU at 51 times its density. At a fifth
+of a uA the pair sets KB so that MKU holds KD about
+0.5 V below VBOOST, short of the mirror's threshold} 430 520 0 0 0.2 0.2 {}
+T {long, about 0.2 uA} 840 400 0 0 0.2 0.2 {}
+T {takes MKI's excess, and turns
+off as soon as KD falls} 960 520 0 0 0.2 0.2 {}
 T {tail and input pairs} 1540 -520 0 0 0.3 0.3 {}
 T {24 units, 28 uA} 1910 -324 0 0 0.2 0.2 {}
 T {matched to M1A} 1590 -184 0 1 0.2 0.2 {}
@@ -92,13 +103,13 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 120 0 0 {name=MKB W=1 L=8 nf=1 mult=1 mo
 C {lab_pin.sym} 180 -360 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -10 0 0 {name=CKV model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_wire.sym} 160 -40 0 0 {name=l2 sig_type=std_logic lab=KV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -360 0 1 {name=MK W=20 L=0.5 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -360 0 0 {name=MKD W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -360 0 1 {name=MK W=60 L=0.5 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -360 0 0 {name=MKD W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -360 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 480 -290 0 0 {name=l3 sig_type=std_logic lab=GATE}
 C {lab_wire.sym} 1080 -260 0 0 {name=l4 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 820 -360 0 0 {name=l5 sig_type=std_logic lab=ON_H}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=42 L=4 nf=21 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=50 L=4 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -100 0 0 {name=MKC W=30 L=0.5 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 120 0 1 {name=MKS W=24 L=8 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -360 0 0 {name=MKJ W=20 L=4 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -106,7 +117,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 120 0 0 {name=MKT W=12 L=8 nf=3 mult=1 
 C {lab_wire.sym} 1230 120 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_wire.sym} 1250 -360 0 0 {name=l7 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 1200 -100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=30 L=33 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=40 L=33 MF=6 spiceprefix=X}
 C {lab_wire.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=KS}
 C {lab_pin.sym} 970 50 0 0 {name=l10 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 -360 0 0 {name=M0 W=48 L=4 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -146,6 +157,32 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2320 120 0 1 {name=M4A W=8 L=4 nf=2 mult=1 m
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 120 0 0 {name=M3A W=8 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 1900 60 0 0 {name=l30 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3180 30 0 1 {name=l31 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1100 -330 0 1 {name=l32 sig_type=std_logic lab=KE}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 450 0 0 {name=MKE W=16 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1180 450 0 0 {name=l33 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1220 420 0 1 {name=l34 sig_type=std_logic lab=KE}
+C {lab_pin.sym} 1220 450 0 1 {name=l35 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1220 480 0 1 {name=l36 sig_type=std_logic lab=KD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 450 0 0 {name=MKR W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 450 0 0 {name=l37 sig_type=std_logic lab=KR}
+C {lab_pin.sym} 420 420 0 1 {name=l38 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 420 450 0 1 {name=l39 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 420 480 0 1 {name=l40 sig_type=std_logic lab=KR}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 450 0 0 {name=MKQ W=256 L=0.5 nf=32 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 450 0 0 {name=l41 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 620 420 0 1 {name=l42 sig_type=std_logic lab=KR}
+C {lab_pin.sym} 620 450 0 1 {name=l43 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 620 480 0 1 {name=l44 sig_type=std_logic lab=KB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 450 0 0 {name=MKN W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 780 450 0 0 {name=l45 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 420 0 1 {name=l46 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 820 450 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 450 0 0 {name=MKU W=5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 450 0 0 {name=l49 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 1020 420 0 1 {name=l50 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 1020 450 0 1 {name=l51 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1020 480 0 1 {name=l52 sig_type=std_logic lab=VSS}
 N 220 -360 220 -390 {}
 N 220 -390 220 -460 {}
 N 220 120 220 150 {}
@@ -155,8 +192,6 @@ N 180 120 180 50 {}
 N 180 50 220 50 {}
 N 220 -40 0 -40 {}
 N 0 20 0 280 {}
-N 480 -360 480 -390 {}
-N 480 -390 480 -460 {}
 N 620 -360 620 -390 {}
 N 620 -390 620 -460 {}
 N 860 -360 860 -390 {}
@@ -164,6 +199,8 @@ N 860 -390 860 -460 {}
 N 520 -360 580 -360 {}
 N 580 -360 580 -300 {}
 N 580 -300 620 -300 {}
+N 480 -360 480 -390 {}
+N 480 -390 480 -460 {}
 N 480 -330 480 -290 {}
 N 620 -330 620 -260 {}
 N 620 -260 1100 -260 {}
@@ -176,7 +213,6 @@ N 1100 120 1100 150 {}
 N 1100 150 1100 280 {}
 N 1360 120 1360 150 {}
 N 1360 150 1360 280 {}
-N 1100 -330 1100 -130 {}
 N 1100 -70 1100 90 {}
 N 1140 -360 1320 -360 {}
 N 1320 -360 1320 -300 {}
@@ -249,3 +285,59 @@ N 3140 60 3180 60 {}
 N 3180 90 3180 30 {}
 N -200 -460 3020 -460 {}
 N -200 280 3180 280 {}
+T {kick cap and park} 250 580 0 0 0.3 0.3 {}
+T {floor on KD a threshold under KT,
+so the mirror gives at most about
+three times the 1.1 to 1.3 mA peak
+that a 1 to 10 mA step draws} 250 760 0 0 0.2 0.2 {}
+T {GATE over VOUT by more than
+its threshold (a short, an overload,
+wake-up) pulls PK down. The body on
+VSS lowers that threshold as VOUT falls} 620 760 0 0 0.2 0.2 {}
+T {one unit,
+PK's pull-up} 860 760 0 0 0.2 0.2 {}
+T {holds KD at VBOOST,
+the mirror off} 1060 760 0 0 0.2 0.2 {}
+T {PK inverted
+onto PKB} 1260 760 0 0 0.2 0.2 {}
+T {one unit,
+PKB's pull-down} 1460 760 0 0 0.2 0.2 {}
+T {opens the common gate's drain, so
+that KS falls onto its junctions and
+VBOOST does not recharge CK} 1660 760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -130 0 1 {name=l55 sig_type=std_logic lab=KC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 700 0 0 {name=MKF W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 700 0 0 {name=l56 sig_type=std_logic lab=KT}
+C {lab_pin.sym} 420 670 0 1 {name=l57 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 420 700 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 730 0 1 {name=l59 sig_type=std_logic lab=KD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 700 0 0 {name=MKW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 700 0 0 {name=l60 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 720 670 0 1 {name=l61 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 720 700 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 730 0 1 {name=l63 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 700 0 0 {name=MKX W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 880 700 0 0 {name=l64 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 920 670 0 1 {name=l65 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 920 700 0 1 {name=l66 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 920 730 0 1 {name=l67 sig_type=std_logic lab=PK}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 700 0 0 {name=MKH W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1080 700 0 0 {name=l68 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 1120 670 0 1 {name=l69 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1120 700 0 1 {name=l70 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1120 730 0 1 {name=l71 sig_type=std_logic lab=KD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 700 0 0 {name=MKY W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 700 0 0 {name=l72 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 1320 670 0 1 {name=l73 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1320 700 0 1 {name=l74 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1320 730 0 1 {name=l75 sig_type=std_logic lab=PKB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 700 0 0 {name=MKZ W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1480 700 0 0 {name=l76 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1520 670 0 1 {name=l77 sig_type=std_logic lab=PKB}
+C {lab_pin.sym} 1520 700 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 730 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 700 0 0 {name=MKG W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 700 0 0 {name=l80 sig_type=std_logic lab=PKB}
+C {lab_pin.sym} 1720 670 0 1 {name=l81 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 1720 700 0 1 {name=l82 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1720 730 0 1 {name=l83 sig_type=std_logic lab=KC}
