@@ -26,7 +26,7 @@ set caprow {
     {XPUMP.XCR.3 cap 30 30 3 VBOOST VSS}
     {XBIAS.XCBP cap 22 22 2 VBP VBOOST}
     {XAMP.XCKV cap 22 22 2 KV VSS}
-    {XAMP.XCK cap 40 33 6 KS VOUT}
+    {XAMP.XCK cap 40 33 8 KS VOUT}
 }
 
 # pump, mirrored about its centre line, phase 1 on the left

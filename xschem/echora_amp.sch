@@ -117,7 +117,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 120 0 0 {name=MKT W=12 L=8 nf=3 mult=1 
 C {lab_wire.sym} 1230 120 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_wire.sym} 1250 -360 0 0 {name=l7 sig_type=std_logic lab=KT}
 C {lab_pin.sym} 1200 -100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=40 L=33 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 0 0 0 {name=CK model=cap_mim_m3_1 W=40 L=33 MF=8 spiceprefix=X}
 C {lab_wire.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=KS}
 C {lab_pin.sym} 970 50 0 0 {name=l10 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 -360 0 0 {name=M0 W=48 L=4 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
