@@ -296,8 +296,6 @@ wake-up) pulls PK down. The body on
 VSS lowers that threshold as VOUT falls} 620 760 0 0 0.2 0.2 {}
 T {one unit,
 PK's pull-up} 860 760 0 0 0.2 0.2 {}
-T {holds KD at VBOOST,
-the mirror off} 1060 760 0 0 0.2 0.2 {}
 T {PK inverted
 onto PKB} 1260 760 0 0 0.2 0.2 {}
 T {one unit,
@@ -321,11 +319,6 @@ C {lab_pin.sym} 880 700 0 0 {name=l64 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 670 0 1 {name=l65 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 920 700 0 1 {name=l66 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 920 730 0 1 {name=l67 sig_type=std_logic lab=PK}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 700 0 0 {name=MKH W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1080 700 0 0 {name=l68 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 1120 670 0 1 {name=l69 sig_type=std_logic lab=VBOOST}
-C {lab_pin.sym} 1120 700 0 1 {name=l70 sig_type=std_logic lab=VBOOST}
-C {lab_pin.sym} 1120 730 0 1 {name=l71 sig_type=std_logic lab=KD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 700 0 0 {name=MKY W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 700 0 0 {name=l72 sig_type=std_logic lab=PK}
 C {lab_pin.sym} 1320 670 0 1 {name=l73 sig_type=std_logic lab=VBOOST}
