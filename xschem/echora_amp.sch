@@ -303,6 +303,8 @@ PKB's pull-down} 1460 760 0 0 0.2 0.2 {}
 T {opens the common gate's drain, so
 that KS falls onto its junctions and
 VBOOST does not recharge CK} 1660 760 0 0 0.2 0.2 {}
+T {cascode on PK keeps the drain
+capacitance of MKC and MKG off KD} 2060 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -130 0 1 {name=l55 sig_type=std_logic lab=KC}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 700 0 0 {name=MKF W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 700 0 0 {name=l56 sig_type=std_logic lab=KT}
@@ -329,9 +331,9 @@ C {lab_pin.sym} 1480 700 0 0 {name=l76 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1520 670 0 1 {name=l77 sig_type=std_logic lab=PKB}
 C {lab_pin.sym} 1520 700 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 730 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 700 0 0 {name=MKG W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 700 0 0 {name=MKG W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1680 700 0 0 {name=l80 sig_type=std_logic lab=PKB}
-C {lab_pin.sym} 1720 670 0 1 {name=l81 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 1720 670 0 1 {name=l81 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1720 700 0 1 {name=l82 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1720 730 0 1 {name=l83 sig_type=std_logic lab=KC}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 700 0 0 {name=MKO W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -343,3 +345,8 @@ T {VOUT under about 0.4 V, as
 in a settled short where the limit
 holds GATE near VOUT, also pulls
 PK down} 1860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 700 0 0 {name=MKM W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2080 700 0 0 {name=l92 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 2120 670 0 1 {name=l93 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 2120 700 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 730 0 1 {name=l95 sig_type=std_logic lab=KN}
