@@ -18,8 +18,8 @@ at a few nA, so its matching
 does not matter} 630 -324 0 0 0.2 0.2 {}
 T {power-down: turns
 the kick mirror off} 870 -324 0 0 0.2 0.2 {}
-T {16 pF, 2 pC
-for a 130 mV fall} 985 40 0 0 0.2 0.2 {}
+T {20 pF, 2.5 pC
+for a 125 mV fall} 985 40 0 0 0.2 0.2 {}
 T {25 units against MKJ's 10 on a
 half copy: 1.25 times the stage's
 rest. The excess leaves KD through
@@ -43,7 +43,8 @@ T {gate kick} 0 -640 0 0 0.3 0.3 {}
 T {A common-gate stage from VOUT, mirrored sixty times into GATE beside the slewing source M10. A slow source, a half copy of the stage's rest turned up by 2.1,
 feeds the mirror input a little more than the stage takes. The excess leaves KD through the follower MKU, which holds KD just short of the diode's
 threshold, so at rest the mirror puts only about 0.1 uA into GATE. A fall of VOUT lifts the stage's current above that source, turns MKU off and the
-mirror on within the 10 ns edge, and a rise of VOUT in wake-up turns it further off.} 0 -605 0 0 0.2 0.2 {}
+mirror on within the 10 ns edge, and a rise of VOUT in wake-up turns it further off. MKF puts a floor on KD, and in a short, an overload or wake-up
+the park opens the common gate's drain, so the kick then adds only a few pC to GATE and draws no charge for CK from VBOOST.} 0 -605 0 0 0.2 0.2 {}
 T {cascode on VCP keeps MKI's
 drain capacitance off KD} 1250 400 0 0 0.2 0.2 {}
 T {replica of MKD at twice
@@ -285,7 +286,7 @@ N 3140 60 3180 60 {}
 N 3180 90 3180 30 {}
 N -200 -460 3020 -460 {}
 N -200 280 3180 280 {}
-T {kick cap and park} 250 580 0 0 0.3 0.3 {}
+T {kick floor and park} 250 580 0 0 0.3 0.3 {}
 T {floor on KD a threshold under KT,
 so the mirror gives at most about
 three times the 1.1 to 1.3 mA peak
@@ -304,7 +305,7 @@ T {opens the common gate's drain, so
 that KS falls onto its junctions and
 VBOOST does not recharge CK} 1660 760 0 0 0.2 0.2 {}
 T {cascode on PK keeps the drain
-capacitance of MKC and MKG off KD} 2060 760 0 0 0.2 0.2 {}
+capacitance of MKC and MKG off KD} 2260 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -130 0 1 {name=l55 sig_type=std_logic lab=KC}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 700 0 0 {name=MKF W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 700 0 0 {name=l56 sig_type=std_logic lab=KT}
@@ -336,17 +337,17 @@ C {lab_pin.sym} 1680 700 0 0 {name=l80 sig_type=std_logic lab=PKB}
 C {lab_pin.sym} 1720 670 0 1 {name=l81 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1720 700 0 1 {name=l82 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1720 730 0 1 {name=l83 sig_type=std_logic lab=KC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 700 0 0 {name=MKO W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1880 700 0 0 {name=l88 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1920 670 0 1 {name=l89 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 1920 700 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 730 0 1 {name=l91 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 700 0 0 {name=MKO W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1980 700 0 0 {name=l88 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 670 0 1 {name=l89 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 2020 700 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 730 0 1 {name=l91 sig_type=std_logic lab=VOUT}
 T {VOUT under about 0.4 V, as
 in a settled short where the limit
 holds GATE near VOUT, also pulls
-PK down} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 700 0 0 {name=MKM W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2080 700 0 0 {name=l92 sig_type=std_logic lab=PK}
-C {lab_pin.sym} 2120 670 0 1 {name=l93 sig_type=std_logic lab=KD}
-C {lab_pin.sym} 2120 700 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 730 0 1 {name=l95 sig_type=std_logic lab=KN}
+PK down} 1960 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 700 0 0 {name=MKM W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2280 700 0 0 {name=l92 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 2320 670 0 1 {name=l93 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 2320 700 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 730 0 1 {name=l95 sig_type=std_logic lab=KN}
