@@ -183,7 +183,10 @@ set amp_kick_sink [concat [interleave xAABABABAAx VSS \
 # park detector and its inverter
 set amp_park {
     {XAMP.XMKW n 4 0.5 1 PK GATE VOUT VSS}
-    {XAMP.XMKO n 2 0.5 1 PK VCN VOUT VSS}
+    {XAMP.XMKO n 2 0.5 1 PK VR VOUT VSS}
+    {XAMP.XMKA p 0.5 8 1 VR VBP VBOOST VBOOST}
+    {XAMP.XMKAU n 1 1 1 VR VR VM VSS}
+    {XAMP.XMKAL n 1 12 1 VM VM VSS VSS}
     {XAMP.XMKX p 2 4 1 PK VBP VBOOST VBOOST}
     {XAMP.XMKY p 2 0.5 1 PKB PK VBOOST VBOOST}
     {XAMP.XMKZ n 2 4 1 PKB VBN VSS VSS}

@@ -338,16 +338,33 @@ C {lab_pin.sym} 1720 670 0 1 {name=l81 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1720 700 0 1 {name=l82 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1720 730 0 1 {name=l83 sig_type=std_logic lab=KC}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 700 0 0 {name=MKO W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1980 700 0 0 {name=l88 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1980 700 0 0 {name=l88 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 2020 670 0 1 {name=l89 sig_type=std_logic lab=PK}
 C {lab_pin.sym} 2020 700 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 730 0 1 {name=l91 sig_type=std_logic lab=VOUT}
-T {VOUT under about 0.4 V, as
-in a settled short where the limit
-holds GATE near VOUT, also pulls
-PK down} 1960 760 0 0 0.2 0.2 {}
+T {VOUT under about VM, as in an
+overload or a settled short where the
+limit holds GATE near VOUT, also
+pulls PK down} 1960 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 700 0 0 {name=MKM W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2280 700 0 0 {name=l92 sig_type=std_logic lab=PK}
 C {lab_pin.sym} 2320 670 0 1 {name=l93 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 2320 700 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 730 0 1 {name=l95 sig_type=std_logic lab=KN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 920 0 0 {name=MKA W=0.5 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1780 920 0 0 {name=l96 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 890 0 1 {name=l97 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1820 920 0 1 {name=l98 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 1820 950 0 1 {name=l99 sig_type=std_logic lab=VR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 920 0 0 {name=MKAU W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1980 920 0 0 {name=l100 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 2020 890 0 1 {name=l101 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 2020 920 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 950 0 1 {name=l103 sig_type=std_logic lab=VM}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 920 0 0 {name=MKAL W=1 L=12 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2180 920 0 0 {name=l104 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 2220 890 0 1 {name=l105 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 2220 920 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 950 0 1 {name=l107 sig_type=std_logic lab=VSS}
+T {VOUT threshold: about 0.15 uA through two diodes. MKAU matches MKO, so MKO
+trips near VM above VSS, 1.1 V at ss and -40 C, lower where the threshold is lower} 1760 980 0 0 0.2 0.2 {}
