@@ -20,8 +20,8 @@ T {power-down: turns
 the kick mirror off} 870 -324 0 0 0.2 0.2 {}
 T {20 pF, 2.5 pC
 for a 125 mV fall} 985 40 0 0 0.2 0.2 {}
-T {25 units against MKJ's 10 on a
-half copy: 1.25 times the stage's
+T {24 units against MKJ's 10 on a
+half copy: 1.2 times the stage's
 rest. The excess leaves KD through
 MKU, and a slow fall of VOUT, as
 after an overload, stays under it} 1150 -335 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -360 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1
 C {lab_pin.sym} 480 -290 0 0 {name=l3 sig_type=std_logic lab=GATE}
 C {lab_wire.sym} 1080 -260 0 0 {name=l4 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 820 -360 0 0 {name=l5 sig_type=std_logic lab=ON_H}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=50 L=4 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -360 0 1 {name=MKI W=48 L=4 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -100 0 0 {name=MKC W=30 L=0.5 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 120 0 1 {name=MKS W=24 L=8 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -360 0 0 {name=MKJ W=20 L=4 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
