@@ -138,3 +138,31 @@ Every kick stronger than the old one left GATE less than 15 mV under the oxide l
 
 ## Core bench lost the limit
 Once the top level instantiated `echora_limit`, the core's own configuration (`signoff run signoff/core.toml`) failed its vboost row at every corner with "unknown subckt: echora_limit", and its pump fault then counted as caught by nothing. The core bench includes the other blocks' netlists by hand, since that configuration lists the core alone, and the limit's was not among them. The bench now includes `spice/echora_limit.spice`, and the configuration read SIGNOFF PASS again (VBOOST 3.13 V at ss).
+
+## Stronger kick bounded by a floor and a park
+The stronger kick came back with two bounds. A floor on KD (MKF, an NMOS from VBOOST with its gate on KT) stops KD about a threshold under KT, so the mirror gives at most about twice the peak that a 1 to 10 mA step draws from it (1.0 to 1.35 mA on the schematic at fs_cold_low, ff and ss_hot_high, 2.6 mA in the short at ss and 1.98 V). A park opens the common gate's drain while GATE stands a threshold over VOUT or VOUT is low, so the kick stops and KS falls onto its junctions instead of drawing CK's charge from VBOOST. Each attempt ran `signoff sim signoff/echora.toml load_step --corner ff` and `signoff sim benches/crossings.toml load_step --corner ss_hot_high` on the extracted core, with the other blocks from their schematics:
+
+| Attempt | Change | ff | ss_hot_high | Why it missed |
+|---|---|---|---|---|
+| 0 | the stronger kick as it was withdrawn, with no bound | 123.8 mV | 127.9 mV | fails the short, see "Stronger kick drove GATE over the oxide limit in a short" |
+| 1 | floor MKF 4/0.5, park with the PMOS switch MKG 8/0.5 in XMKC's drain and a pull-up MKH on KD, 16 pF | 130.3 mV | 133.9 mV | MKG's well sits on VBOOST, so as KD falls its threshold rises and it starves the common gate |
+| 2 | attempt 1 with a 20 pF coupling capacitor | 129.1 mV | 133.4 mV | as attempt 1 |
+| 3 | MKG 4/0.5, MKF 2/0.5, then the park held by VOUT as well (next note) | 128.4 mV | 132.9 mV | as attempt 1 |
+| 4 | attempt 3 without MKH (second note below) | 127.8 mV | 132.4 mV | as attempt 1 |
+| 5 | an NMOS cascode MKM on PK between KD and MKG | 123.2 mV | 127.5 mV | met |
+
+Attempt 5 also reads 126.0 mV at sf_hot_high and 128.2 mV at ff_passives_high. The cascode keeps the drain capacitance of MKG and XMKC off KD, and MKG now switches at KN, a threshold under VBOOST. With the VOUT reference of the third note below and MKI at 24 units, the kick reads 121.9 mV at ff, 126.6 mV at ss_hot_high, 124.9 mV at sf_hot_high and 127.2 mV at ff_passives_high. In the short (`signoff sim signoff/echora.toml limit_short --corner ss --at vdd=1.98`) GATE stands at most 1.635 V over VOUT against 1.780 V with the old kick, and 14.7 to 16.3 mA flow at 1.70 and 1.98 V.
+
+A series PMOS in XMK's source, gated from VBP, was tried first on the schematic. At VBP's low overdrive it needed 240 um to reach 2.5 to 3 mA, and its drop still took 22 % off the kick's peak (8 mV of undershoot at ff), so the floor replaced it.
+
+## Park released in a settled short
+With the park sensing only GATE over VOUT (MKW), the short bench at ss and 1.98 V read 76.8 mA against 50 mA (attempt 3 above). Once the limit has settled, it holds GATE only 0.82 V over VOUT, under MKW's threshold, so the park let go while VBOOST had sagged to 2.9 V. The kick then came back on and fought the limit. A second detector MKO, from PK to VOUT, holds the park while VOUT is low, and the short read 16.7 mA.
+
+## Park pull-up on KD fed the follower MKU
+A pull-up MKH from VBOOST to KD held the mirror off during the park, but it fought the follower MKU, which sinks from KD to VSS whenever KD rises over KB. About 80 uA flowed through the two for as long as the short lasted, and VBOOST fell to 2.31 V against 2.51 V with the old kick (schematic core, ss, 1.98 V). Once MKG opens, nothing pulls KD down and MKI brings it back within about 10 ns, so MKH was removed. VBOOST's lowest point rose to 2.77 V, and the kick's charge into GATE in the first microsecond went from 4.0 to 5.3 pC.
+
+## Kick held VOUT up against the limit in an overload
+With MKO's gate on VCN it tripped only under about 0.4 V, and the release bench (`signoff sim signoff/echora.toml limit_release --corner ss --at vdd=1.98`) read 198 mA through the 5 Ohm overload with VOUT at 0.99 V. The overload pulls VOUT down slowly, and the kick takes any fall faster than the excess of MKI over the stage's rest, so it held GATE up and the limit could not bring VOUT down. GATE stood only 1.02 V over VOUT, under MKW's threshold at -40 C (1.08 V at 1 uA). MKO's gate now sits on VR, two NMOS diodes at about 0.15 uA from VBP. The upper diode matches MKO, so MKO trips with VOUT near VM, 1.09 V at ss. The overload then reads 24.0 mA, VOUT comes back to 1.400 V with no overshoot and settles in 2.18 us. The reference's 0.15 uA was paid for by cutting MKI from 25 to 24 units (1.2 times the stage's rest), and the quiescent current reads 224.4 uA at tt.
+
+## Bench deck rerun by hand read a different short
+A probe deck made from a bench's `run.sp` and run with ngspice in its folder read 114 mA through the short where signoff had read 16.7 mA. signoff runs each deck with its own `.spiceinit` (under the run's `spice/` folder), which sets `ngbehavior=hsa` among other options, and the hand run did not read it. Copying that file into the run's folder gave the same figures as signoff.
