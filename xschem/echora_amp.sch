@@ -289,7 +289,7 @@ N -200 280 3180 280 {}
 T {kick floor and park} 250 580 0 0 0.3 0.3 {}
 T {floor on KD a threshold under KT,
 so the mirror gives at most about
-three times the 1.1 to 1.3 mA peak
+twice the 1.0 to 1.35 mA peak
 that a 1 to 10 mA step draws} 250 760 0 0 0.2 0.2 {}
 T {GATE over VOUT by more than
 its threshold (a short, an overload,
