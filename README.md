@@ -66,7 +66,7 @@ The gate clamp, the gate hold's ladder and the short benches changed after run E
 
 ## Running it
 
-The project needs ngspice 45, xschem, magic, netgen, klayout, openvaf and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Python 3 with pip. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off, and an OPEN verdict means that every failure is listed in `signoff/pending`.
+The project needs ngspice 45, xschem, magic, netgen, klayout, openvaf and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and Python 3 with its venv module. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off, and an OPEN verdict means that every failure is listed in `signoff/pending`.
 
 The main job runs the function bench at the typical corner, prints its figures and writes the wake-up and load-step waveform to `build/function_tt.png`:
 
@@ -80,7 +80,7 @@ The tests of the Python measurements:
 make test
 ```
 
-Both install numpy, scipy, pytest and matplotlib first. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), compiles the pump model (`make model`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
+Both first install numpy, scipy, pytest and matplotlib into a virtual environment, `build/venv`, made with `python3 -m venv`. Every Python step of the Makefile runs from it, and its `bin/` leads the PATH of every recipe, so the benches' post steps that `signoff` calls as `python3` find the same packages. The interpreter that made it is never installed into, which matters where it is marked externally managed. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), compiles the pump model (`make model`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
 
 Longer runs, outside CI: `make breakdown` (the input current split by block at no load and in power-down, at tt and ff, on the core's schematic), `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), and `make sweep`, `make bode` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain and output noise on the regulator with the averaged pump); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
 
