@@ -505,3 +505,113 @@ Findings 29 to 32 concern the second output and the on-chip reference, which are
      - One hold ladder of seventeen 175 kOhm units tapped at 2/17 of VIN, a fast hold for a few microseconds after EN falls, and a 50 kOhm discharge. The pass device now leaks 20.9 uA with GATE at 0.231 V and VOUT at 27.5 mV.
      - powerdown row at ff, ``make breakdown``, run X
      - 21.6 uA at ff, 23.2 uA at sf_hot_high. Thin oxide at 1.98 V 1.750 V at worst in run E (our own row). Met. The row with both channels is not built yet.
+
+Clamp and kick
+--------------
+
+The review of the fourth stage (findings 33 to 42) found that the two p+/n-well diodes of the gate clamp let GATE rise 1.780 V over VOUT in the limit's own short and 1.882 V in a 0.1 Ohm short with 1 ns edges, and that the stronger kick, which the undershoot aim needs, made that worse. The clamp is now a thick-oxide NMOS diode, and the kick is bounded and parked in a short. Figures at tt, ss and ff come from run G (``signoff run signoff/echora.toml -j 5`` on commit d6941d7, SIGNOFF PASS, outside CI), which the CI run H repeats on the same netlists and benches, figures at the crossings from run Y (``make crossings JOBS=3`` on the same commit, ``doc/crossings.md``), and the rejection at 1.70 V at the four crossings at 1.98 V from run Z (``signoff sim benches/crossings.toml rejection --corner CROSSING --at vdd=1.70`` on the same commit). The core's own figures are from run H's ``signoff run signoff/core.toml``. Findings 43 and 44 concern capacitance added on VOUT and belong to the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - After this stage
+   * - 33
+     - The limit's short bench (0.5 Ohm, 10 ns edge) at ss and 1.98 V reads 1.780 V from GATE to VOUT, and the locked gate_clamp row reads only the function bench.
+     - high
+     - The clamp is one diode-connected nfet_g5v0d10v5, 2 mm at L = 0.6 um, gate and drain on GATE, source on VOUT, body on VSS. The short bench prints GATE over VOUT and VBOOST's lowest point.
+     - short_gate_clamp and short_gate_clamp_198 rows at every corner, run Y at the crossings
+     - 1.182 / 1.259 / 1.103 V at tt / ss / ff, 1.276 V at ss and 1.98 V, 1.286 V at the worst crossing (fs_cold_low). Met.
+   * - 34
+     - A 0.1 Ohm short with 1 ns edges after waking at 10 mA reads 1.882 V from GATE to VOUT at ss, 1.98 V and -40 C, over the follower's 1.8 V.
+     - high
+     - The same clamp, sized for a 1 ns short's charge at ss and -40 C. A new bench ``short_hard`` applies the short for 2 us and removes it.
+     - hard_short_gate_clamp, hard_short_oxide_stress, hard_short_current and hard_short_recover rows at every corner's supply and at 1.98 V, run Y, and the clamp's planted fault
+     - GATE over VOUT 1.483 / 1.542 / 1.425 V, oxide at most 1.542 V, settled current at most 18.4 mA, back within 2 % in at most 2.75 us (ss). At the crossings GATE over VOUT reads at most 1.545 V (fs_cold_low) and the settled current at most 20.2 mA (ff_cold_low). The fault (each half of the clamp 20 um in one finger) is caught by hard_short_gate_clamp in run G. Met.
+   * - 35
+     - Undershoot 144.6 mV at ff and 147.1 to 147.2 mV at the 1.98 V, 100 C crossings of sf and ss, before the pass device and the wiring are drawn.
+     - high
+     - The stronger kick is back (a sixty-fold mirror from a 1 um diode, KD held near threshold, a 20 pF coupling capacitor), bounded by a floor on KD and parked in a short.
+     - undershoot row, run Y
+     - 102.7 / 89.9 / 121.4 mV at tt / ss / ff, 126.8 mV at the worst crossing (ff_passives_high). Aim of 130 mV met.
+   * - 36
+     - ``signoff/pending`` listed only the reservoir miss, while the specification's later work is not built.
+     - low
+     - The trimmed reference and the second output, each with its planted fault, stand in ``signoff/pending`` under keys with no colon.
+     - ``signoff/pending``, printed by CI
+     - Four rows added.
+   * - 37
+     - ``.ci/run`` installs the Python packages into the first ``python3``, which stops where that interpreter is marked externally managed.
+     - medium
+     - ``make python-deps`` makes ``build/venv`` with ``python3 -m venv`` and installs into it. Every Python step of the Makefile runs from it, and its ``bin/`` leads PATH in the Makefile and in CI, so the benches' ``python3`` post steps use it too.
+     - ``.ci/run``
+     - ``make python-deps`` with the system Python 3.13 first on PATH made the environment and installed the four packages. CI run H made and used it.
+   * - 38
+     - Returning C_G to VOUT raises the undershoot, about 160 mV with a tenth of it moved.
+     - high
+     - Not taken. C_G stays on VSS, and the clamp carries its charge.
+     - undershoot row, run Y
+     - C_G is on VSS. The clamp alone, before the kick changed, moved the undershoot at ff from 144.6 to 143.8 mV (``signoff sim signoff/echora.toml load_step --corner ff``).
+   * - 39
+     - The same move makes the part of C_G left on VSS the dominant pole and takes the no-load phase margin to 32 to 44 deg.
+     - high
+     - Not taken.
+     - phase_margin and phase_margin_no_load rows, run Y
+     - 84.3 deg at 1 and 10 mA and 56.1 deg at no load at worst (ff). At the crossings 84.7 and 56.4 deg. Met.
+   * - 40
+     - In a 0.5 Ohm short the kick's coupling capacitor drives KS below ground and XMK turns fully on, several mA into GATE, and VBOOST falls from 3.71 to 2.55 V at ss and 1.98 V.
+     - medium
+     - A floor on KD (MKF, from VBOOST with its gate on KT) caps the mirror at about twice a step's peak. A park, set while GATE stands a threshold over VOUT (MKW) or VOUT is under a two-diode reference (MKO), opens the common gate's drain through a switch behind an NMOS cascode.
+     - short benches print VBOOST's lowest point; the channel-2 row comes with the second output
+     - The kick's peak into GATE in the short at ss and 1.98 V is 2.6 mA and its charge in the first microsecond 5.6 pC, against 35 pC for the old kick (schematic core, a probe of the bench). VBOOST's lowest point in that short is 3.39 V (run G), and 2.77 to 3.01 V at the corners' own supply.
+   * - 41
+     - A stack of MOS diodes has no window across the corners.
+     - medium
+     - One thick-oxide NMOS, whose body effect sets the knee.
+     - short rows, the clamp's current printed by the regulation and function benches, accuracy rows
+     - At 10 mA the clamp takes 0.34 to 0.39 uA at ff over ten samples, 0.01 uA at tt. Accuracy 0.34 % at worst and the budget 1.63 % (ff). Met.
+   * - 42
+     - A smaller C_G alone buys at most 13 to 28 mV, and p+/n-well clamp diodes are the emitters of the kit's vertical PNP.
+     - medium
+     - The p+/n-well diodes are gone, so no substrate current is left to model.
+     - short rows
+     - No p+/n-well diode remains on GATE.
+
+Margin against the aims of this stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every row of the specification and every row of our own is met in runs G, Y and Z. The aims are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 55 10
+
+   * - Aim
+     - Result
+     - Run
+   * - GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V
+     - 1.182 / 1.259 / 1.103 V at tt / ss / ff, 1.276 V at ss and 1.98 V, 1.286 V at the worst crossing (fs_cold_low). Met
+     - G, Y
+   * - GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V
+     - 1.483 / 1.542 / 1.425 V, 1.540 V at ss and 1.98 V, 1.545 V at the worst crossing (fs_cold_low). Met
+     - G, Y
+   * - undershoot, every corner and crossing, at most 130 mV
+     - 102.7 / 89.9 / 121.4 mV, 126.8 mV at the worst crossing (ff_passives_high). Met
+     - G, Y
+   * - quiescent at tt, at most 225 uA
+     - 224.4 uA. Met, with 0.6 uA to spare
+     - G
+   * - rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB
+     - 29.1 / 29.9 / 28.3 dB, 28.10 dB at the worst crossing (ff_passives_high at 1.70 V). Met
+     - G, Y, Z
+   * - wake-up, at most 4 us
+     - 1.88 / 2.70 / 1.39 us, 2.51 us at the worst crossing (ss_passives_low). Met
+     - G, Y
+   * - phase margin at 0, 1 and 10 mA, at least 50 deg
+     - 85.2 / 86.1 / 84.3 deg at 1 and 10 mA and 59.9 / 64.3 / 56.1 deg at no load, 84.7 and 56.4 deg at the worst crossings (ss_passives_low at 1 mA, fs_hot_high at no load). Met
+     - G, Y

@@ -20,7 +20,7 @@ Echora is a 1.40 V linear regulator for the PLL domain of an application process
 
 | Block | Schematic | What it holds |
 |---|---|---|
-| echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST, drawn by `layout/echora_core.tcl` |
+| echora_core | `xschem/echora_core.sch` | pump, bias and amplifier on VBOOST, with a gate kick whose mirror is capped by a floor and parked in a short, drawn by `layout/echora_core.tcl` |
 | echora_pass | `xschem/echora_pass.sch` | follower of W/L 3000/0.5, 60 pF gate capacitor, well diodes |
 | echora_divider | `xschem/echora_divider.sch` | 2:1 res_high_po divider, 23.3 kOhm arms, 30 uA |
 | echora_enable | `xschem/echora_enable.sch` | enable buffer and level shift, gate hold at 2/17 of VIN from a 520 kOhm ladder with a fast hold at power-down entry, gate pull-down, 50 kOhm output discharge, gate clamp of a diode-connected thick NMOS 2 mm wide with its body on VSS |
@@ -33,36 +33,38 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run E, the sign-off of the whole regulator inside CI (`bash .ci/run` on a clean clone of commit 99c5c2a, whose `signoff run signoff/echora.toml` reads SIGNOFF PASS), and run F, the core's own in the same CI run (`signoff run signoff/core.toml`, SIGNOFF PASS). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels run E's figures "schematic" because of those five blocks.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run G, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 5` on commit d6941d7, SIGNOFF PASS), which CI run H repeats on the same netlists and benches, and from run H's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
 
 | Row | Limit | Worst | At | Run |
 |---|---|---|---|---|
-| function_tt | at most 3 % | 0.002 % | tt | E |
-| function | at most 3 % | 0.113 % | ff | E |
-| gate_clamp | at most 1.6 V | 1.07 V | ss | E |
-| accuracy | at most 3 % | 0.46 % | ss, 1.98 V, sample 5 | E |
-| undershoot | at most 150 mV | 144.6 mV | ff | E |
-| wakeup | at most 5 us | 2.71 us | ss | E |
-| rejection | at least 26 dB | 28.4 dB | ff, 1.70 V | E |
-| phase_margin | at least 45 deg | 84.0 deg | ff, 1 mA | E |
-| quiescent | at most 250 uA | 220.9 uA | tt | E |
-| powerdown | at most 40 uA | 21.6 uA | ff | E |
-| startup | at most 3 % | 0.021 % | ff | E |
-| model_undershoot | at most 20 % | 0.14 % | ff | E |
-| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | E |
-| ripple (stretch) | at most 3 mV | 0.18 mV | ff | E |
-| short_current (own) | at most 50 mA | 28.9 mA | ff | E |
-| limit_threshold (own) | at least 15 mA | 33.8 mA | ss | E |
-| release_overshoot, at the corner's input and at 1.98 V (own) | at most 1.60 V | 1.400 V | every corner | E |
-| release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 2.20 us | ss, 1.98 V | E |
-| short_oxide_stress (own) | at most 1.8 V | 1.780 V | ss, 1.98 V | E |
-| other own rows (oxide stress, no-load margin, signed errors, divider) | see the datasheet | all met | | E |
-| vboost (core) | at least 2.9 V | 3.13 V | ss | F |
-| DRC and LVS (core) | clean, match | clean, 83 devices and 40 nets | | F |
+| function_tt | at most 3 % | 0.012 % | tt | G |
+| function | at most 3 % | 0.061 % | ff | G |
+| gate_clamp | at most 1.6 V | 1.03 V | ss | G |
+| accuracy | at most 3 % | 0.34 % | ss, 1.98 V, sample 6 | G |
+| undershoot | at most 150 mV | 121.4 mV | ff | G |
+| wakeup | at most 5 us | 2.70 us | ss | G |
+| rejection | at least 26 dB | 28.3 dB | ff, 1.70 V | G |
+| phase_margin | at least 45 deg | 84.3 deg | ff, 1 mA | G |
+| quiescent | at most 250 uA | 224.4 uA | tt | G |
+| powerdown | at most 40 uA | 22.7 uA | ff | G |
+| startup | at most 3 % | 0.018 % | ff | G |
+| model_undershoot | at most 20 % | 0.26 % | ss | G |
+| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | G |
+| ripple (stretch) | at most 3 mV | 0.25 mV | ff | G |
+| short_gate_clamp, 0.5 Ohm short, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.276 V | ss, 1.98 V | G |
+| hard_short_gate_clamp, 0.1 Ohm short with 1 ns edges, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.542 V | ss | G |
+| hard_short_oxide_stress (own) | at most 1.8 V | 1.542 V | ss | G |
+| short_current and hard_short_current (own) | at most 50 mA | 18.4 mA | tt, 1.98 V, 0.1 Ohm | G |
+| hard_short_recover (own) | at most 5 us | 2.75 us | ss | G |
+| limit_threshold (own) | at least 15 mA | 33.9 mA | ss | G |
+| release_overshoot, at the corner's input and at 1.98 V (own) | at most 1.60 V | 1.400 V | every corner | G |
+| release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 2.36 us | ss | G |
+| short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | G |
+| other own rows (oxide stress, no-load margin, signed errors, divider) | see the datasheet | all met | | G |
+| vboost (core) | at least 2.9 V | CORE_VB | ss | H |
+| DRC and LVS (core) | clean, match | CORE_LVS | | H |
 
-The untrimmed error budget (`make budget` on run E) is 1.77 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss. The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) meet every row. Of the aims we set before the rest is drawn, the quiescent current (220.9 uA against 225 uA), the power-down current (21.6 uA against 25 uA), the rejection (28.4 dB against 28 dB) and the wake-up (2.71 us against 4 us) are met, and the undershoot (144.6 mV against 130 mV) is missed, as `doc/design_review.rst` and `doc/failures.md` record.
-
-The gate clamp, the gate hold's ladder and the short benches changed after run E, and no whole sign-off has run on them yet. Their figures so far come from single-bench runs (`signoff sim`) on the extracted core with the other blocks schematic, listed in `doc/failures.md`. With the new clamp the hard-short bench (0.1 Ohm, 1 ns edges) reads at most 1.551 V from GATE to VOUT over the corners and crossings (fs_cold_low), and the limit's short bench at most 1.303 V (fs_cold_low).
+The untrimmed error budget (`make budget` on run G) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet. The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) meet every row. Every aim we set before the rest is drawn is met at every corner and crossing: GATE within 1.6 V of VOUT in both shorts (1.545 V at worst), undershoot at most 130 mV (126.8 mV at ff_passives_high), quiescent at most 225 uA at tt (224.4 uA), rejection at least 28 dB (28.10 dB at ff_passives_high and 1.70 V), wake-up at most 4 us (2.70 us) and phase margin at least 50 deg at 0, 1 and 10 mA (56.1 deg at no load). The margin table is in the datasheet's section on the clamp and the limit.
 
 ## Running it
 

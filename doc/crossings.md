@@ -15,45 +15,48 @@ The specification asks that each block's shortest bench run once, outside CI, at
 
 ## Commands
 
-- Run X: `make crossings JOBS=4`, which runs `signoff run benches/crossings.toml -j 4 --out build/crossings`, on commit 99c5c2a (SIGNOFF PASS, 18 of 18 rows, the quiescent row printed only). This is the circuit after the fourth stage: the 30 uA divider, the high-resistance gate hold, the current limit and the amplifier tail at 24 units. The accuracy rows run nominal and with five mismatch samples at each crossing.
-- The previous record, on commit 0a6ca3e before the fourth stage, read every row met too. The first run of the crossings, on commits 3297d54 and 38beaf6 with five-unit flying capacitors, found VBOOST under the core's own bound at two crossings (below).
+- Run Y: `make crossings JOBS=3`, which runs `signoff run benches/crossings.toml -j 3 --out build/crossings`, on commit d6941d7 (SIGNOFF PASS, 22 of 22 rows, the quiescent row printed only). This is the circuit with the thick NMOS gate clamp, the stiffer gate hold and the bounded, parked stronger kick. It adds the hard-short bench (0.1 Ohm, 1 ns edges) and GATE over VOUT in both shorts. The accuracy rows run nominal and with five mismatch samples at each crossing.
+- Run Z: the rejection bench at 1.70 V at the four crossings at 1.98 V (`signoff sim benches/crossings.toml rejection --corner CROSSING --at vdd=1.70`, one run each), on the same commit. `benches/crossings.toml` now holds this as the row rejection_170, so the next `make crossings` runs it at every crossing.
+- Run X, on commit 99c5c2a before the clamp and the kick were changed, read every row met too, with the undershoot over our aim of 130 mV. The first run of the crossings, on commits 3297d54 and 38beaf6 with five-unit flying capacitors, found VBOOST under the core's own bound at two crossings (below).
 
 ## Figures
 
-Accuracy with five samples gives the worst sample, and the phase margin at load the lower of 1 and 10 mA. The quiescent current is bounded at the typical corner alone and is printed here only. All figures are from run X, on the extracted core with the other blocks from their schematic netlists.
+Accuracy with five samples gives the worst sample, and the phase margin at load the lower of 1 and 10 mA. The quiescent current is bounded at the typical corner alone and is printed here only. All figures are from run Y, on the extracted core with the other blocks from their schematic netlists.
 
 | Crossing | function % | gate clamp V | oxide V | wake-up us | undershoot mV | rejection dB | accuracy % | accuracy, 5 samples % | PM 1/10 mA deg | PM no load deg | Iq uA | power-down uA | VBOOST min V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_high | 0.263 | 1.067 | 1.749 | 1.78 | 145.9 | 32.5 | 0.263 | 0.444 | 85.6 | 57.0 | 232.2 | 10.4 | 3.588 |
-| ff_cold_low | 0.002 | 1.007 | 1.498 | 1.99 | 111.7 | 30.0 | 0.001 | 0.458 | 84.6 | 63.5 | 209.5 | 0.7 | 3.024 |
-| sf_cold_low | 0.002 | 1.001 | 1.499 | 2.28 | 112.9 | 29.9 | 0.002 | 0.457 | 85.3 | 64.4 | 184.1 | 0.7 | 3.089 |
-| fs_cold_low | 0.002 | 1.072 | 1.498 | 2.45 | 110.4 | 29.9 | 0.001 | 0.462 | 85.4 | 64.6 | 187.8 | 0.6 | 3.088 |
-| sf_hot_high | 0.117 | 1.005 | 1.753 | 1.52 | 147.1 | 32.3 | 0.117 | 0.417 | 84.8 | 56.6 | 256.4 | 23.2 | 3.514 |
-| fs_hot_high | 0.260 | 1.070 | 1.748 | 1.72 | 143.8 | 32.3 | 0.260 | 0.450 | 84.9 | 56.9 | 256.3 | 9.1 | 3.519 |
-| ss_passives_low | 0.002 | 1.067 | 1.498 | 2.50 | 113.6 | 30.3 | 0.002 | 0.457 | 84.6 | 63.7 | 208.9 | 0.7 | 3.016 |
-| ff_passives_high | 0.148 | 1.012 | 1.752 | 1.61 | 143.7 | 32.2 | 0.148 | 0.416 | 85.6 | 56.9 | 233.8 | 20.8 | 3.588 |
+| ss_hot_high | 0.028 | 1.056 | 1.746 | 1.82 | 125.8 | 32.4 | 0.028 | 0.278 | 85.7 | 56.7 | 236.4 | 14.0 | 3.581 |
+| ff_cold_low | 0.005 | 0.979 | 1.488 | 2.01 | 82.1 | 29.9 | 0.005 | 0.268 | 84.7 | 63.3 | 212.6 | 4.2 | 3.019 |
+| sf_cold_low | 0.007 | 0.955 | 1.490 | 2.28 | 91.7 | 29.8 | 0.005 | 0.276 | 85.5 | 64.2 | 186.7 | 3.8 | 3.081 |
+| fs_cold_low | 0.005 | 1.059 | 1.486 | 2.49 | 82.7 | 29.8 | 0.004 | 0.272 | 85.4 | 63.8 | 190.9 | 3.7 | 3.082 |
+| sf_hot_high | 0.155 | 0.952 | 1.784 | 1.58 | 124.3 | 32.2 | 0.155 | 0.278 | 85.1 | 56.5 | 260.5 | 18.6 | 3.507 |
+| fs_hot_high | 0.024 | 1.087 | 1.737 | 1.67 | 123.4 | 32.2 | 0.022 | 0.276 | 85.1 | 56.4 | 260.6 | 14.3 | 3.515 |
+| ss_passives_low | 0.003 | 1.031 | 1.484 | 2.51 | 89.1 | 30.2 | 0.003 | 0.267 | 84.7 | 63.1 | 212.2 | 4.4 | 3.015 |
+| ff_passives_high | 0.081 | 0.996 | 1.769 | 1.62 | 126.8 | 32.1 | 0.081 | 0.279 | 85.9 | 57.0 | 237.6 | 19.0 | 3.583 |
 
-The current limit at the same crossings, from the limit's short, threshold and release benches of run X. The short's oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on.
+Rejection at the crossings at 1.98 V runs at their own input in run Y. Run Z takes the row's 1.70 V at those four crossings' process and temperature: 28.27 dB at ss_hot_high, 28.27 dB at sf_hot_high, 28.11 dB at fs_hot_high and 28.10 dB at ff_passives_high. The four crossings at 1.70 V read 29.8 to 30.2 dB in run Y.
 
-| Crossing | short current mA | oxide in the short V | threshold mA | VOUT after release V | back within 2 % us |
-|---|---|---|---|---|---|
-| ss_hot_high | 20.5 | 1.396 | 19.4 | 1.399 | 1.74 |
-| ff_cold_low | 22.3 | 1.668 | 44.5 | 1.400 | 1.32 |
-| sf_cold_low | 17.1 | 1.673 | 37.2 | 1.400 | 1.73 |
-| fs_cold_low | 19.5 | 1.731 | 40.1 | 1.400 | 1.59 |
-| sf_hot_high | 23.9 | 1.372 | 38.1 | 1.400 | 1.31 |
-| fs_hot_high | 23.2 | 1.397 | 39.8 | 1.399 | 1.52 |
-| ss_passives_low | 18.1 | 1.706 | 58.3 | 1.400 | 1.50 |
-| ff_passives_high | 21.1 | 1.391 | 33.0 | 1.400 | 1.76 |
+The current limit and the two shorts at the same crossings, run Y. The oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on.
 
-Rejection at the hot crossings runs at their own 1.98 V, so the row's 1.70 V condition is met at the cold crossings alone (29.9 to 30.3 dB). Room left above the pass gate at 10 mA and the input error of the regulation bench were not tabulated in run X.
+| Crossing | 0.5 Ohm short mA | GATE over VOUT V | oxide V | threshold mA | VOUT after release V | back within 2 % us | 0.1 Ohm short mA | GATE over VOUT V | oxide V | back within 2 % us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_high | 11.5 | 1.202 | 1.376 | 34.9 | 1.400 | 1.77 | 11.3 | 1.531 | 1.531 | 2.12 |
+| ff_cold_low | 20.5 | 1.169 | 1.169 | 44.7 | 1.400 | 1.39 | 20.2 | 1.436 | 1.436 | 1.66 |
+| sf_cold_low | 15.2 | 1.142 | 1.142 | 37.2 | 1.400 | 1.82 | 15.0 | 1.434 | 1.434 | 2.12 |
+| fs_cold_low | 17.6 | 1.286 | 1.286 | 40.3 | 1.400 | 1.91 | 17.4 | 1.545 | 1.545 | 2.30 |
+| sf_hot_high | 3.6 | 1.077 | 1.523 | 30.4 | 1.400 | 1.53 | 3.6 | 1.425 | 1.526 | 1.85 |
+| fs_hot_high | 16.7 | 1.225 | 1.334 | 70.2 | 1.400 | 1.58 | 16.4 | 1.529 | 1.529 | 1.88 |
+| ss_passives_low | 17.7 | 1.243 | 1.243 | 59.8 | 1.400 | 1.57 | 17.4 | 1.509 | 1.509 | 1.84 |
+| ff_passives_high | 6.6 | 1.126 | 1.471 | 29.9 | 1.400 | 1.91 | 6.6 | 1.463 | 1.475 | 2.26 |
 
 ## What missed, and what was done
 
-- **Undershoot aim.** The fourth stage aimed at 130 mV at every crossing. Run X reads 147.1 mV at sf_hot_high, 145.9 mV at ss_hot_high and 143.7 to 143.8 mV at the other hot crossings, all within the specification's 150 mV but over the aim. A stronger kick that met the aim (123.4 to 128.4 mV at the hot crossings) was withdrawn because it drove GATE over the oxide limit in a short, as the failure notes describe.
-- **Power-down aim.** 23.2 uA at sf_hot_high and 20.8 uA at ff_passives_high, within the aim of 25 uA.
-- **Limit threshold at ss_hot_high.** 19.4 mA, the lowest of any crossing and 4.4 mA above its bound. The threshold folds back as VOUT falls, and at 1.98 V and 100 C on the slow corner the slow load ramp reaches the knee earliest.
-- **Quiescent current at hot crossings.** 256.4 uA at sf_hot_high and 256.3 uA at fs_hot_high. The specification bounds it at the typical corner alone, so this is printed, not judged.
-- **VBOOST, first run.** With five-unit flying capacitors, the lowest pump output read 2.782 V at ss_passives_low and 2.858 V at ff_cold_low, against the core's own bound of 2.9 V, while every row of the specification was met there (`signoff sim benches/crossings.toml core_vboost -j 6`, commit 38beaf6). Three attempts, recorded in the failure notes, lifted it, and the third was kept. Run X reads 3.016 and 3.024 V there.
+- **Gate clamp in a short.** Run X had no row on GATE over VOUT in a short, and runs outside it read 1.780 V in the 0.5 Ohm short and 1.882 V in the 0.1 Ohm short at ss and 1.98 V, over the clamp's 1.6 V. With the thick NMOS clamp, run Y reads at most 1.286 V and 1.545 V (both fs_cold_low), 55 mV under 1.6 V in the hard short.
+- **Undershoot aim.** Run X read 147.1 mV at sf_hot_high against our aim of 130 mV. With the stronger kick bounded and parked, run Y reads at most 126.8 mV (ff_passives_high).
+- **Oxide at sf_hot_high.** The function bench's thin-oxide figure reads 1.784 V there against 1.8 V (1.753 V in run X), the smallest margin of any crossing. The clamp leaks from the held gate into VOUT in power-down at 100 C, and the stiffer hold ladder recovers most, not all, of what that costs. The failure notes record the ladders tried.
+- **Short current at the hot crossings.** With VOUT near ground the clamp's knee at 100 C falls under the gate drive that the limit's threshold would need, so the clamp holds GATE lower and the short draws only 3.6 mA at sf_hot_high and 6.6 mA at ff_passives_high. VOUT still comes back within 2 % in at most 2.30 us after the hard short is removed.
+- **Rejection at 1.70 V and 100 C.** 28.10 to 28.27 dB in run Z, within our aim of 28 dB by 0.1 dB.
+- **Quiescent current at hot crossings.** 260.5 and 260.6 uA at sf_hot_high and fs_hot_high (256.4 uA in run X). The specification bounds it at the typical corner alone, so this is printed, not judged.
+- **VBOOST, first run.** With five-unit flying capacitors, the lowest pump output read 2.782 V at ss_passives_low and 2.858 V at ff_cold_low, against the core's own bound of 2.9 V (`signoff sim benches/crossings.toml core_vboost -j 6`, commit 38beaf6). Three attempts, recorded in the failure notes, lifted it. Run Y reads 3.015 and 3.019 V there.
 
 Every row is met at every crossing. No block stopped working at any crossing.

@@ -1,6 +1,6 @@
 # Echora datasheet
 
-Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance. A replica of the follower limits the current into a short to between 14.7 and 28.9 mA over the corners. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
+Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance. A thick-oxide NMOS clamp keeps GATE within 1.6 V of VOUT in every short that the benches apply, and a replica of the follower limits the current into a short to at most 18.4 mA over the corners. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
 
 ## Pins
 
@@ -32,136 +32,183 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| E | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/echora.toml` | commit 99c5c2a | SIGNOFF PASS |
-| F | the same CI run's `signoff run signoff/core.toml` | commit 99c5c2a | SIGNOFF PASS |
-| D | `signoff run signoff/echora.toml -j 6`, before the fourth stage, for the model's fitted table alone | commit 0a6ca3e | SIGNOFF PASS |
+| G | `signoff run signoff/echora.toml -j 5`, outside CI | commit d6941d7 | SIGNOFF PASS, 35 of 35 rows, 3 of 3 faults |
+| H | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | RUN_H_COMMIT | RUN_H_VERDICT |
+| Y | `make crossings JOBS=3` (`doc/crossings.md`) | commit d6941d7 | SIGNOFF PASS, 22 of 22 rows |
+| Z | `signoff sim benches/crossings.toml rejection --corner CROSSING --at vdd=1.70` at the four crossings at 1.98 V | commit d6941d7 | every run met |
 
-signoff marks run E's figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
+Runs G and H simulate the same netlists, benches and seeds. signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Function, typical corner | at most 3 % | 0.002 % | 0.002 % | tt | 3.0 % | extracted core | E |
-| Function, every corner | at most 3 % | 0.002 % | 0.113 % | ff | 2.89 % | extracted core | E |
-| Gate clamp, gate above output | at most 1.6 V | 1.05 V | 1.07 V | ss | 0.53 V | extracted core | E |
-| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | 0.45 % | 0.46 % | ss, 1.98 V, sample 5 | 2.54 % | extracted core | E |
-| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 127.3 mV | 144.6 mV | ff | 5.4 mV | extracted core | E |
-| Wake-up to 2 % at 5 mA | at most 5 us | 1.88 us | 2.71 us | ss | 2.29 us | extracted core | E |
-| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 29.2 dB | 28.4 dB | ff | 2.4 dB | extracted core | E |
-| Phase margin at 1 and 10 mA | at least 45 deg | 85.0 deg | 84.0 deg | ff, 1 mA | 39.0 deg | extracted core | E |
-| Quiescent current, no load, pump included | at most 250 uA | 220.9 uA | 220.9 uA | tt | 29.1 uA | extracted core | E |
-| Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 21.6 uA | ff | 18.4 uA | extracted core | E |
-| Start-up with EN held high, slow input ramp | at most 3 % | 0.001 % | 0.021 % | ff | 2.98 % | extracted core | E |
-| Model undershoot against the transistors | at most 20 % | 0.07 % | 0.14 % | ff | 19.9 % | model and extracted core | E |
-| Rejection at 5 MHz (stretch) | at least 20 dB | 27.7 dB | 26.3 dB | ff | 6.3 dB | extracted core | E |
-| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.10 mV | 0.18 mV | ff | 2.82 mV | extracted core | E |
-| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.745 V | 1.750 V | ff | 0.050 V | extracted core | E |
-| Phase margin at no load (own row) | at least 45 deg | 60.3 deg | 56.0 deg | ff | 11.0 deg | extracted core | E |
-| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | +0.69 % | +0.71 % | ss, 1.98 V | 1.29 % | extracted core | E |
-| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | +0.69 % | -0.77 % | ff, 1.70 V | 1.23 % | extracted core | E |
-| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | -0.56 % | -0.59 % | ff, 1.70 V | 0.91 % | extracted core | E |
-| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.61 % | +0.62 % | ss | 0.28 % | divider schematic | E |
-| Current into a 0.5 Ohm short, settled (own row) | at most 50 mA | 21.0 mA | 28.9 mA | ff | 21.1 mA | extracted core | E |
-| Limit threshold, load where VOUT has fallen 2 % (own row) | at least 15 mA | 38.0 mA | 33.8 mA | ss | 18.8 mA | extracted core | E |
-| VOUT after a 5 Ohm overload is released (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | E |
-| The same at 1.98 V (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | E |
-| Back within 2 % after the release (own row) | at most 5 us | 1.49 us | 1.94 us | ss | 3.06 us | extracted core | E |
-| The same at 1.98 V (own row) | at most 5 us | 1.46 us | 2.20 us | ss | 2.80 us | extracted core | E |
-| Thin-oxide stress in a short at 1.98 V, pass device and replica (own row) | at most 1.8 V | 1.662 V | 1.780 V | ss | 0.020 V | extracted core | E |
-| Error budget, untrimmed (`make budget`) | at most 3 % | 1.70 % | 1.77 % | ff | 1.23 % | extracted core | E |
-| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.22 V | 3.13 V | ss | 0.23 V | extracted core alone | F |
-| DRC, both decks | no violation | | none | | | layout | F |
-| LVS | match | | 83 devices and 40 nets on both sides, pins equivalent | | | layout | F |
+| Function, typical corner | at most 3 % | 0.012 % | 0.012 % | tt | 2.99 % | extracted core | G |
+| Function, every corner | at most 3 % | 0.012 % | 0.061 % | ff | 2.94 % | extracted core | G |
+| Gate clamp, gate above output (wake-up and a 5 Ohm overload) | at most 1.6 V | 1.02 V | 1.03 V | ss | 0.57 V | extracted core | G |
+| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | 0.33 % | 0.34 % | ss, 1.98 V, sample 6 | 2.66 % | extracted core | G |
+| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 102.7 mV | 121.4 mV | ff | 28.6 mV | extracted core | G |
+| Wake-up to 2 % at 5 mA | at most 5 us | 1.88 us | 2.70 us | ss | 2.30 us | extracted core | G |
+| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 29.1 dB | 28.3 dB | ff | 2.3 dB | extracted core | G |
+| Phase margin at 1 and 10 mA | at least 45 deg | 85.2 deg | 84.3 deg | ff, 1 mA | 39.3 deg | extracted core | G |
+| Quiescent current, no load, pump included | at most 250 uA | 224.4 uA | 224.4 uA | tt | 25.6 uA | extracted core | G |
+| Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 22.7 uA | ff | 17.3 uA | extracted core | G |
+| Start-up with EN held high, slow input ramp | at most 3 % | 0.011 % | 0.018 % | ff | 2.98 % | extracted core | G |
+| Model undershoot against the transistors | at most 20 % | 0.001 % | 0.26 % | ss | 19.7 % | model and extracted core | G |
+| Rejection at 5 MHz (stretch) | at least 20 dB | 27.8 dB | 26.3 dB | ff | 6.3 dB | extracted core | G |
+| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.15 mV | 0.25 mV | ff | 2.75 mV | extracted core | G |
+| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.735 V | 1.759 V | ff | 0.041 V | extracted core | G |
+| Phase margin at no load (own row) | at least 45 deg | 59.9 deg | 56.1 deg | ff | 11.1 deg | extracted core | G |
+| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | +0.56 % | +0.58 % | ss, 1.98 V | 1.42 % | extracted core | G |
+| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | +0.56 % | -0.63 % | ff, 1.70 V | 1.37 % | extracted core | G |
+| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | +0.54 % | +0.56 % | ss, 1.98 V | 0.94 % | extracted core | G |
+| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.61 % | +0.62 % | ss | 0.28 % | divider schematic | G |
+| Current into a 0.5 Ohm short, settled (own row) | at most 50 mA | 16.6 mA | 16.6 mA | tt | 33.4 mA | extracted core | G |
+| Limit threshold, load where VOUT has fallen 2 % (own row) | at least 15 mA | 38.0 mA | 33.9 mA | ss | 18.9 mA | extracted core | G |
+| VOUT after a 5 Ohm overload is released (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | G |
+| The same at 1.98 V (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | G |
+| Back within 2 % after the release (own row) | at most 5 us | 1.57 us | 2.36 us | ss | 2.64 us | extracted core | G |
+| The same at 1.98 V (own row) | at most 5 us | 1.51 us | 2.22 us | ss | 2.78 us | extracted core | G |
+| Thin-oxide stress in a 0.5 Ohm short at 1.98 V, pass device and replica (own row) | at most 1.8 V | 1.330 V | 1.456 V | ff | 0.344 V | extracted core | G |
+| GATE over VOUT in a 0.5 Ohm short (own row) | at most 1.6 V | 1.182 V | 1.259 V | ss | 0.341 V | extracted core | G |
+| The same at 1.98 V (own row) | at most 1.6 V | 1.194 V | 1.276 V | ss | 0.324 V | extracted core | G |
+| GATE over VOUT in a 0.1 Ohm short with 1 ns edges (own row) | at most 1.6 V | 1.483 V | 1.542 V | ss | 0.058 V | extracted core | G |
+| The same at 1.98 V (own row) | at most 1.6 V | 1.481 V | 1.540 V | ss | 0.060 V | extracted core | G |
+| Thin-oxide stress in the 0.1 Ohm short (own row) | at most 1.8 V | 1.483 V | 1.542 V | ss | 0.258 V | extracted core | G |
+| The same at 1.98 V (own row) | at most 1.8 V | 1.481 V | 1.540 V | ss | 0.260 V | extracted core | G |
+| Current into the 0.1 Ohm short, settled (own row) | at most 50 mA | 16.4 mA | 16.4 mA | tt | 33.6 mA | extracted core | G |
+| The same at 1.98 V (own row) | at most 50 mA | 18.4 mA | 18.4 mA | tt | 31.6 mA | extracted core | G |
+| Back within 2 % after the 0.1 Ohm short is removed (own row) | at most 5 us | 1.85 us | 2.75 us | ss | 2.25 us | extracted core | G |
+| The same at 1.98 V (own row) | at most 5 us | 1.78 us | 2.60 us | ss | 2.40 us | extracted core | G |
+| Error budget, untrimmed (`make budget`) | at most 3 % | 1.56 % | 1.63 % | ff | 1.37 % | extracted core | G |
+| Lowest VBOOST, core alone (core row) | at least 2.9 V | CORE_VB_TT | CORE_VB | ss | CORE_VB_MARGIN | extracted core alone | H |
+| DRC, both decks | no violation | | CORE_DRC | | | layout | H |
+| LVS | match | | CORE_LVS | | | layout | H |
 
-The quiescent current reads 220.9 uA on the extracted core and 204.4 uA on the schematic (`make breakdown` on commit 99c5c2a). Against 245.0 uA before, the divider now passes 30 uA instead of 40 uA and the amplifier's tail is 24 units instead of 28, and the current limit takes about 2 uA. The design review table splits the quiescent and power-down currents by block at tt and ff.
+The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and the clamp adds nothing measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
-In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 27.5 mV at ff (run E's powerdown bench) and 1.7 mV at tt (`make breakdown`). With no load it rises higher, until the leak falls off with its own Vgs. That case was not run.
+In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run G's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs. That case was not run.
 
 ## Curves
 
-The wake-up, load-step, regulation and budget curves are drawn by `make datasheet-plots PLOTS_RUN=...` from run E's folders, and the rejection, loop-gain and noise curves by their own make targets on commit 0a6ca3e, before the fourth stage. Those three were not drawn again after it. Each picture names its run folder in its footer.
+The wake-up, load-step, regulation and budget curves are drawn by `make datasheet-plots PLOTS_RUN=build/signoff/echora` from run G's folders, and the rejection, loop-gain and noise curves by their own make targets on commit d6941d7. Each picture names its run folder in its footer.
 
 ![Wake-up](plots/wakeup.png)
 
-Wake-up at 5 mA. VOUT enters its 2 % band 1.88 us after EN at tt, 2.71 us at ss and 1.35 us at ff. It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run E).
+Wake-up at 5 mA. VOUT enters its 2 % band 1.88 us after EN at tt, 2.70 us at ss and 1.39 us at ff (run G). It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run G).
 
 ![Load step](plots/load_step.png)
 
-Load step from 1 to 10 mA at 7 us and its release at 11 us, with 10 ns edges. The undershoot is 127.3 mV at tt, 111.6 mV at ss and 144.6 mV at ff, and the overshoot at the release is 125.5, 108.8 and 144.1 mV (run E). GATE is dragged down by 11.6 to 12.9 mV at the edge (the bench's `gate_lift_mv`) and then rises as the kick and the loop respond, so the drop is close to the follower's own change of gate-source voltage.
+Load step from 1 to 10 mA at 7 us and its release at 11 us, with 10 ns edges. The undershoot is 102.7 mV at tt, 89.9 mV at ss and 121.4 mV at ff, and the overshoot at the release is 124.7, 108.2 and 143.3 mV (run G). The kick lifts GATE by 13.6 to 21.9 mV within the edge (the bench's `gate_lift_mv`), where the weaker kick before it let GATE be dragged down by 11.6 to 12.9 mV, so the drop is now less than the follower's own change of gate-source voltage.
 
 ![Rejection against frequency](plots/rejection_sweep.png)
 
-Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by `make sweep JOBS=2` on commit 0a6ca3e, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 58.8 dB at 10 kHz to 28.75 dB at 1 MHz and 26.28 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (28.76 and 26.28 dB), and they agree with the averaged pump within 0.01 dB. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
+Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by `make sweep JOBS=2` on commit d6941d7, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 56.4 dB at 10 kHz to 28.25 dB at 1 MHz and 26.30 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (28.26 and 26.30 dB), and they agree with the averaged pump within 0.01 dB. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
 
 ![Loop gain](plots/bode.png)
 
-Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 0.861 MHz with 84.1 deg of phase margin, against 0.860 MHz and 83.9 deg from the transient tones, and at 10 mA at 0.845 MHz with 85.6 deg against 0.845 MHz and 85.5 deg (`make bode JOBS=2` on commit 0a6ca3e).
+Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 0.743 MHz with 84.6 deg of phase margin, against 0.738 MHz and 84.3 deg from the transient tones, and at 10 mA at 0.732 MHz with 85.8 deg against 0.727 MHz and 85.6 deg (`make bode JOBS=2` on commit d6941d7).
 
 ![Output noise](plots/noise.png)
 
-Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (`make noise`). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 39.2 uV rms (`make noise` on commit 0a6ca3e). The density is 160 nV/√Hz at 1 kHz and 39 nV/√Hz at 100 kHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 10.7 uV rms each). The 42 poly resistor elements give 24.7 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-19 V² integrated against 1.5e-9 V² in all, which is negligible.
+Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (`make noise`). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 40.8 uV rms (`make noise` on commit d6941d7). The density is 167 nV/√Hz at 1 kHz and 43 nV/√Hz at 100 kHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 11.1 uV rms each). The 102 poly resistor elements give 26.5 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-19 V² integrated against 1.7e-9 V² in all, which is negligible.
 
 ![Line and load regulation](plots/regulation.png)
 
-VOUT at 1 and 10 mA against input at each corner, the mean and three sigma of ten mismatch samples from run E's accuracy rows. The mean load regulation from 1 to 10 mA is at most 1.4 mV (ff, 1.70 V), and the mean line regulation from 1.70 to 1.98 V at most 0.20 mV (ff, 10 mA), both from `make budget` on run E.
+VOUT at 1 and 10 mA against input at each corner, the mean and three sigma of ten mismatch samples from run G's accuracy rows. The mean load regulation from 1 to 10 mA is at most 1.2 mV (ff, 1.70 V), and the mean line regulation from 1.70 to 1.98 V at most 0.31 mV (ff, 10 mA), both from `make budget` on run G.
 
 ![Error budget](plots/budget.png)
 
-The untrimmed error budget per corner from run E (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.70 % at tt, 1.71 % at ss and 1.77 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.22 % at each corner, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. A 100-sample run at ff and 1.70 V (`make mismatch JOBS=6`) was made on the core before its last resizing (commit 3297d54, output sigma 0.263 % against 0.194 % from ten samples there) and has not been repeated.
+The untrimmed error budget per corner from run G (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.56 % at tt, 1.58 % at ss and 1.63 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.18 to 0.19 %, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. The 100-sample run at ff and 1.70 V (`make mismatch JOBS=4` on commit d6941d7) reads an output sigma of 0.253 % at 10 mA (95 % interval 0.222 to 0.294 %) and 0.252 % at 1 mA, with the worst sample at 0.62 % against 3 %. With that sigma in place of the ten-sample one, the budget at ff would read 1.83 %.
 
 ![Core layout](echora_core_layout.png)
 
-The drawn core, 184 840 um² by run F (`make layout-png` draws the picture). Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
+The drawn core, CORE_AREA um² by run H (`make layout-png` draws the picture). The 20 pF coupling capacitor of the stronger kick is now the tallest column of the capacitor row. Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
 
 ## Averaged pump model
 
-`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run D (commit 0a6ca3e), before the fourth stage. In run E the undershoot reads 127.2, 111.5 and 144.4 mV on the model against 127.3, 111.6 and 144.6 mV on the transistors at tt, ss and ff, an error of 0.07, 0.02 and 0.14 %.
+`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run G (commit d6941d7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Output resistance | 2.98 kOhm | 3.05 kOhm | 3.15 kOhm |
-| Shortfall from 2·VIN, open circuit | 67 mV | 44 mV | 88 mV |
-| Node capacitance | 27.7 pF | 24.5 pF | 26.0 pF |
-| Feedthrough | 0.14 | 0.00 | 0.18 |
-| Rise of the drive after ON | 138 ns | 207 ns | 88 ns |
+| Output resistance | 2.99 kOhm | 3.03 kOhm | 3.15 kOhm |
+| Shortfall from 2·VIN, open circuit | 66 mV | 44 mV | 87 mV |
+| Node capacitance | 27.2 pF | 25.7 pF | 24.3 pF |
+| Feedthrough | 0.10 | 0.00 | 0.10 |
+| Rise of the drive after ON | 139 ns | 203 ns | 93 ns |
 | Pump alone, 63 % of its rise | 231 ns | 290 ns | 179 ns |
 | Drop below VIN with ON low | 0.91 V | 1.01 V | 0.78 V |
-| Tone fit residual (VBOOST over VIN) | 0.049 | 0.063 | 0.019 |
-| Undershoot, model | 126.9 mV | 111.3 mV | 143.9 mV |
-| Undershoot, transistors | 127.0 mV | 111.3 mV | 144.1 mV |
-| Undershoot error (row, at most 20 %) | 0.07 % | 0.02 % | 0.15 % |
-| Rejection at 1 MHz, model less transistors | +0.001 dB | 0.000 dB | +0.001 dB |
-| VBOOST ripple at 1 MHz, model less transistors | -0.06 dB | -0.30 dB | +0.08 dB |
-| VBOOST ripple at 5 MHz, model less transistors | +0.15 dB | +0.80 dB | +0.57 dB |
+| Tone fit residual (VBOOST over VIN) | 0.054 | 0.106 | 0.065 |
+| Undershoot, model | 102.7 mV | 90.1 mV | 121.3 mV |
+| Undershoot, transistors | 102.7 mV | 89.9 mV | 121.4 mV |
+| Undershoot error (row, at most 20 %) | 0.001 % | 0.26 % | 0.06 % |
+| Rejection at 1 MHz, model less transistors | 0.000 dB | +0.001 dB | -0.008 dB |
+| VBOOST ripple at 1 MHz, model less transistors | +0.18 dB | -0.26 dB | +0.34 dB |
+| VBOOST ripple at 5 MHz, model less transistors | +0.56 dB | +0.11 dB | +0.86 dB |
 
-The feedthrough fits at 0 to 0.18, below the 0.34 that the ratio of flying to reservoir capacitance gives, and at ss the fit sits at its lower bound of zero. We have not traced why, and the tone fit leaves a residual of 0.02 to 0.06 in VBOOST over VIN. The undershoot and the 1 MHz rejection of VOUT agree within 0.15 % and 0.001 dB, so on these figures the regulator barely depends on the pump's dynamics. VBOOST's own ripple on the whole regulator shows the model better. It follows the transistors within 0.3 dB at 1 MHz and 0.8 dB at 5 MHz, where the review of the first cut estimated 1.4 to 2.6 dB and 9 to 11 dB high for a rail without the feedthrough. The model bench runs at each corner's own supply, so its rejection is not the row's 1.70 V figure.
+The feedthrough fits at 0 to 0.10, below the 0.34 that the ratio of flying to reservoir capacitance gives, and at ss the fit sits at its lower bound of zero. We have not traced why, and the tone fit leaves a residual of 0.05 to 0.11 in VBOOST over VIN. The undershoot and the 1 MHz rejection of VOUT agree within 0.26 % and 0.01 dB, so on these figures the regulator barely depends on the pump's dynamics. VBOOST's own ripple on the whole regulator shows the model better. It follows the transistors within 0.34 dB at 1 MHz and 0.86 dB at 5 MHz, where the review of the first cut estimated 1.4 to 2.6 dB and 9 to 11 dB high for a rail without the feedthrough. The model bench runs at each corner's own supply, so its rejection is not the row's 1.70 V figure.
 
-## Current limit and overload
+## Gate clamp, current limit and overload
 
-A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 33.8 mA at ss and 45.6 mA at ff, and a 0.5 Ohm short draws 21.0, 14.7 and 28.9 mA once settled (run E). At the crossings the threshold is at least 19.4 mA (ss_hot_high) and the short at most 23.9 mA (sf_hot_high). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide. The gate oxide and every terminal pair of the replica see at most 1.780 V (ss, 1.98 V), at the onset of the short, before the clamp and the limit bring GATE down.
+The gate clamp is a diode-connected nfet_g5v0d10v5 from GATE to VOUT, 2 mm wide at L = 0.6 um in two devices of 50 fingers, with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, so at 10 mA it takes 0.34 to 0.39 uA at ff and 100 C over ten mismatch samples (the regulation bench's `clamp_10ma_ua` in run G), 0.01 uA at tt and under 0.1 nA at ss. At the highest GATE over VOUT of a wake-up (0.41 to 0.56 V) it takes at most 2.6 uA (ff, the function bench's `clamp_wake_ua`). When a short pulls VOUT down, the body effect goes and the knee falls with it, which is when the clamp must carry C_G's charge, near 90 mA during a 1 ns edge.
 
-A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.07 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot: the highest VOUT after the release is 1.400 V at tt, ss and ff, at the corner's own input (1.80 V at tt) and at 1.98 V, both in the function bench and in the limit's release bench (run E). VOUT is back within 2 % of 1.40 V 1.05 to 1.94 us after the release at the corner's input, and 1.05 to 2.20 us at 1.98 V. The release of an ordinary 10 to 1 mA step overshoots by at most 144.1 mV (ff).
+A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 33.9 mA at ss and 45.2 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run G). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 29.9 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run Y). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
+
+The gate kick is parked in a short. A detector sees GATE stand a threshold over VOUT, or VOUT fall under about 1.0 to 1.1 V, opens the kick's common gate and leaves its mirror off, so the short no longer drains VBOOST into GATE. A floor on the mirror's input caps its output at about twice what a 1 to 10 mA step draws from it (2.6 mA in the short at ss and 1.98 V, schematic core).
+
+GATE over VOUT and VBOOST's lowest point in the two short benches, run G:
+
+| Short | Corner | GATE over VOUT | Worst thin oxide | Settled current | VOUT back within 2 % | Lowest VBOOST |
+|---|---|---|---|---|---|---|
+| 0.5 Ohm, 10 ns edge (`limit_short`) | tt | 1.182 V | 1.182 V | 16.6 mA | | 2.82 V |
+| | ss | 1.259 V | 1.259 V | 13.5 mA | | 2.77 V |
+| | ff | 1.103 V | 1.456 V | 8.3 mA | | 3.01 V |
+| | ss, 1.98 V | 1.276 V | 1.290 V | 16.1 mA | | 3.39 V |
+| 0.1 Ohm, 1 ns edges, 2 us, then removed (`short_hard`) | tt | 1.483 V | 1.483 V | 16.4 mA | 1.85 us | 2.82 V |
+| | ss | 1.542 V | 1.542 V | 13.6 mA | 2.75 us | 2.78 V |
+| | ff | 1.425 V | 1.461 V | 8.2 mA | 1.40 us | 2.95 V |
+| | ss, 1.98 V | 1.540 V | 1.540 V | 16.1 mA | 2.60 us | 3.41 V |
+
+The worst thin oxide is the largest of the pass device's gate to drain and gate to source and of every terminal pair of the limit's replica, from the short on. At the crossings GATE over VOUT reads at most 1.286 V in the 0.5 Ohm short and 1.545 V in the 0.1 Ohm short, both at fs_cold_low (run Y, `doc/crossings.md`). Before this clamp, two p+/n-well diodes in series read 1.780 V in the 0.5 Ohm short and 1.881 V in the 0.1 Ohm short at ss and 1.98 V.
+
+A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.03 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run G). VOUT is back within 2 % of 1.40 V 1.17 to 2.36 us after the release at the corner's input, and 1.17 to 2.22 us at 1.98 V. The release of an ordinary 10 to 1 mA step overshoots by at most 143.3 mV (ff).
+
+### Margin against our aims
+
+The aims are ours, set before the rest of the regulator is drawn. A miss is written down here and in the failure notes, not listed as pending.
+
+| Aim | Result | Run |
+|---|---|---|
+| GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V | 1.182 / 1.259 / 1.103 V at tt / ss / ff, 1.276 V at ss and 1.98 V, 1.286 V at the worst crossing (fs_cold_low). Met | G, Y |
+| GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V | 1.483 / 1.542 / 1.425 V, 1.540 V at ss and 1.98 V, 1.545 V at the worst crossing (fs_cold_low). Met | G, Y |
+| undershoot, every corner and crossing, at most 130 mV | 102.7 / 89.9 / 121.4 mV, 126.8 mV at the worst crossing (ff_passives_high). Met | G, Y |
+| quiescent at tt, at most 225 uA | 224.4 uA. Met, with 0.6 uA to spare | G |
+| rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB | 29.1 / 29.9 / 28.3 dB, 28.10 dB at the worst crossing (ff_passives_high at 1.70 V). Met | G, Y, Z |
+| wake-up, at most 4 us | 1.88 / 2.70 / 1.39 us, 2.51 us at the worst crossing (ss_passives_low). Met | G, Y |
+| phase margin at 0, 1 and 10 mA, at least 50 deg | 85.2 / 86.1 / 84.3 deg at 1 and 10 mA and 59.9 / 64.3 / 56.1 deg at no load, 84.7 and 56.4 deg at the worst crossings (ss_passives_low at 1 mA, fs_hot_high at no load). Met | G, Y |
 
 ## Planted faults
 
 | Fault | Where | Caught by | Runs |
 |---|---|---|---|
-| One divider arm shorted (`tests/faults/divider_short_arm.patch`) | divider schematic | spec:function_tt | E |
-| One flying capacitor's top plate on the wrong pump node (`tests/faults/core_fly_cap_wrong_node.patch`) | core layout | lvs | F |
-| Both flying capacitors with three units in place of seven (`tests/faults/core_fly_caps_three_units.patch`) | pump schematic and layout together | spec:vboost of the core | F |
-| The limit's replica drawn 1 um wide in place of 10 um (`tests/faults/limit_replica_narrow.patch`) | limit schematic | spec:short_current | E |
+| One divider arm shorted (`tests/faults/divider_short_arm.patch`) | divider schematic | spec:function_tt | G, H |
+| The limit's replica drawn 1 um wide in place of 10 um (`tests/faults/limit_replica_narrow.patch`) | limit schematic | spec:short_current | G, H |
+| Each half of the gate clamp entered with its finger width, 20 um in one finger, in place of 1000 um in fifty (`tests/faults/enable_clamp_one_finger.patch`) | enable schematic | spec:hard_short_gate_clamp | G, H |
+| One flying capacitor's top plate on the wrong pump node (`tests/faults/core_fly_cap_wrong_node.patch`) | core layout | lvs | H |
+| Both flying capacitors with three units in place of seven (`tests/faults/core_fly_caps_three_units.patch`) | pump schematic and layout together | spec:vboost of the core | H |
 
-The third fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
+In run G the clamp's fault lifts GATE to 1.796 V over VOUT in the hard short at ss and to between 1.669 and 1.796 V at the three corners, against 1.425 to 1.542 V without it, and the narrow replica lets 77.0 mA into the 0.5 Ohm short at ss. The last fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
 
 ## What was not run
 
 - Wire resistance and inductance are not extracted. The core's extraction is capacitance only, as the kit's flow and the configuration set it.
-- The pass device, divider, enable block, current limit and output capacitor are simulated as schematics, since only the core is drawn. The limit's replica will sit in the pass device's array once that is drawn.
-- With EN low, the gate hold settles with a time constant of about 20 us, so an input that rises much faster than that with EN low leaves GATE behind and puts more of VIN across the pass device's gate-drain oxide for a while. No bench ramps VIN with EN low, so this was not simulated.
-- Mismatch runs on the accuracy rows only (ten samples each). Five-sample spreads of rejection, wake-up and undershoot, and the 100-sample run of the accuracy bench, were made on commit 3297d54, before the last resizing, and are recorded in the design review table. Neither was repeated.
-- The crossings of the supply, temperature and process ranges (`make crossings JOBS=4`, commit 99c5c2a) run outside CI. Every row is met at all eight (`doc/crossings.md`), the undershoot with 2.9 mV to spare at sf and 1.98 V, 100 C.
+- The pass device, divider, enable block, current limit and output capacitor are simulated as schematics, since only the core is drawn. The limit's replica will sit in the pass device's array once that is drawn, and the 2 mm clamp will add wiring capacitance on GATE and VOUT.
+- With EN low, the gate hold settles through its ladder, now about 520 kOhm in place of 3.3 MOhm, so about six times faster than the 20 us before. An input that rises faster than that with EN low leaves GATE behind and puts more of VIN across the pass device's gate-drain oxide for a while. No bench ramps VIN with EN low, so this was not simulated.
+- The kick's park detector MKW, which sees GATE stand a threshold over VOUT, trips near 0.71 V at sf and 100 C on a device sweep, about 0.1 V over the largest GATE over VOUT of a load step (0.61 V). It did not trip in any load-step run at the corners or crossings, but no mismatch run of the load step was made, so that margin is not known with mismatch.
+- Mismatch runs on the accuracy rows only (ten samples each, and the 100-sample run above). Five-sample spreads of rejection, wake-up and undershoot were made on commit 3297d54, long before the kick changed, and are recorded in the design review table. They were not repeated.
+- The crossings of the supply, temperature and process ranges (runs Y and Z) run outside CI. Every row is met at all eight (`doc/crossings.md`), the thin-oxide stress in power-down with 16 mV to spare at sf and 1.98 V, 100 C.
 - Noise, the .ac loop gain and the rejection sweep use the averaged pump, and the sweep's points above 5 MHz are outside that model. Noise is an estimate.
-- The planted faults' model figures come from single runs at ss on a patched copy, not from CI, which checks only that each fault's row fails.
+- The planted faults' model and short figures come from single runs on a patched copy, not from CI, which checks only that each fault's row fails.
+- The kick's current into GATE in a short (2.6 mA at its peak, 5.6 pC in the first microsecond at ss and 1.98 V) comes from a probe of the short bench on the schematic core, since the extracted core's devices carry no names.
 
 ## Open items
 
-`signoff/pending` holds one row, the reservoir cut above, a planted case that no row catches, kept as a listed miss. No row of the specification is unmet, and none stands as out of reach. Our own aim of 130 mV of undershoot, set to leave room for the drawing of the pass device and the output wiring, is missed: 144.6 mV at ff and 147.1 mV at the worst crossing, within the specification's 150 mV. A stronger gate kick met it but drove GATE over the oxide limit in a short, and the failure notes record the attempts.
+`signoff/pending` holds the reservoir cut above, a planted case that no row catches, kept as a listed miss, and the trimmed reference and the second output, which the specification names as later work and which are not built yet. No row of the specification is unmet, and none stands as out of reach. Every aim of this stage is met (the margin table above), the quiescent current with 0.6 uA to spare at tt.
