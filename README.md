@@ -61,8 +61,8 @@ The datasheet, `doc/datasheet.md`, holds every row with its typical and worst fi
 | release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 2.36 us | ss | G |
 | short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | G |
 | other own rows (oxide stress, no-load margin, signed errors, divider) | see the datasheet | all met | | G |
-| vboost (core) | at least 2.9 V | CORE_VB | ss | H |
-| DRC and LVS (core) | clean, match | CORE_LVS | | H |
+| vboost (core) | at least 2.9 V | 3.128 V | ss | H |
+| DRC and LVS (core) | clean, match | no violation; 89 devices and 10 ports match | | H |
 
 The untrimmed error budget (`make budget` on run G) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet. The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) meet every row. Every aim we set before the rest is drawn is met at every corner and crossing: GATE within 1.6 V of VOUT in both shorts (1.545 V at worst), undershoot at most 130 mV (126.8 mV at ff_passives_high), quiescent at most 225 uA at tt (224.4 uA), rejection at least 28 dB (28.10 dB at ff_passives_high and 1.70 V), wake-up at most 4 us (2.70 us) and phase margin at least 50 deg at 0, 1 and 10 mA (56.1 deg at no load). The margin table is in the datasheet's section on the clamp and the limit.
 

@@ -33,7 +33,7 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 | Run | Command | Files | Verdict |
 |---|---|---|---|
 | G | `signoff run signoff/echora.toml -j 5`, outside CI | commit d6941d7 | SIGNOFF PASS, 35 of 35 rows, 3 of 3 faults |
-| H | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | RUN_H_COMMIT | RUN_H_VERDICT |
+| H | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | commit 3fd6cbd | SIGNOFF PASS on both configurations (core: 6 checks, echora: 35 of 35 rows, 3 of 3 faults), budget met, 307 tests passed, 14 min 53 s; its figures equal run G's |
 | Y | `make crossings JOBS=3` (`doc/crossings.md`) | commit d6941d7 | SIGNOFF PASS, 22 of 22 rows |
 | Z | `signoff sim benches/crossings.toml rejection --corner CROSSING --at vdd=1.70` at the four crossings at 1.98 V | commit d6941d7 | every run met |
 
@@ -79,9 +79,9 @@ Runs G and H simulate the same netlists, benches and seeds. signoff marks the fi
 | Back within 2 % after the 0.1 Ohm short is removed (own row) | at most 5 us | 1.85 us | 2.75 us | ss | 2.25 us | extracted core | G |
 | The same at 1.98 V (own row) | at most 5 us | 1.78 us | 2.60 us | ss | 2.40 us | extracted core | G |
 | Error budget, untrimmed (`make budget`) | at most 3 % | 1.56 % | 1.63 % | ff | 1.37 % | extracted core | G |
-| Lowest VBOOST, core alone (core row) | at least 2.9 V | CORE_VB_TT | CORE_VB | ss | CORE_VB_MARGIN | extracted core alone | H |
-| DRC, both decks | no violation | | CORE_DRC | | | layout | H |
-| LVS | match | | CORE_LVS | | | layout | H |
+| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.216 V | 3.128 V | ss | 0.228 V | extracted core alone | H |
+| DRC, both decks | no violation | | no violation | | | layout | H |
+| LVS | match | | 89 devices and 10 ports match | | | layout | H |
 
 The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and the clamp adds nothing measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
@@ -121,7 +121,7 @@ The untrimmed error budget per corner from run G (`make budget`): the 1 % refere
 
 ![Core layout](echora_core_layout.png)
 
-The drawn core, CORE_AREA um² by run H (`make layout-png` draws the picture). The 20 pF coupling capacitor of the stronger kick is now the tallest column of the capacitor row. Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
+The drawn core, 217 171 um² by run H (`make layout-png` draws the picture). The 20 pF coupling capacitor of the stronger kick is now the tallest column of the capacitor row. Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
 
 ## Averaged pump model
 
