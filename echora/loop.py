@@ -97,31 +97,80 @@ def return_ratio(voltage_x, current_x, voltage_y, current_y):
     return gain
 
 
+def branch_phase(gain):
+    """Phase of each tone in degrees, placed on its own between -360 and 0."""
+    phase = np.degrees(np.angle(gain))
+    return np.where(phase > 0, phase - 360, phase)
+
+
+def resonant_peak(frequencies, gain):
+    """A line on |T| rising above its first tone, or None where it never does."""
+    magnitude = np.abs(gain)
+    if magnitude.size < 2:
+        return None
+    peak = 1 + int(np.argmax(magnitude[1:]))
+    if not magnitude[peak] > magnitude[0]:
+        return None
+    return (f"|T| peaks at {magnitude[peak]:.3g} at {frequencies[peak] / 1e6:g} MHz, "
+            f"above {magnitude[0]:.3g} at the first tone")
+
+
 def crossover(frequencies, gain):
     frequencies = np.asarray(frequencies, dtype=float)
-    magnitude = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    above = magnitude > 1
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != frequencies.shape or frequencies.ndim != 1 or not frequencies.size:
+        raise MeasurementError(f"{gain.size} loop gains for {frequencies.size} tones")
+    if not np.all(np.isfinite(gain)):
+        where = np.flatnonzero(~np.isfinite(gain))[0]
+        raise MeasurementError(f"loop gain is not finite at {frequencies[where] / 1e6:g} MHz")
 
+    magnitude = np.abs(gain)
+    phase = branch_phase(gain)
+    above = magnitude > 1
+    peak = resonant_peak(frequencies, gain)
+
+    def failure(text):
+        return MeasurementError(f"{text} ({peak})" if peak else text)
+
+    # crossing
     if not above[0]:
-        raise MeasurementError(
+        raise failure(
             f"|T| is {magnitude[0]:.3g} at {frequencies[0] / 1e6:g} MHz, so the crossover lies below the tones"
         )
     falls = np.flatnonzero(above[:-1] & ~above[1:])
     if not falls.size:
-        raise MeasurementError(
+        raise failure(
             f"|T| is still {magnitude[-1]:.3g} at {frequencies[-1] / 1e6:g} MHz, so the crossover lies above the tones"
         )
     if falls.size > 1 or np.any(~above[:-1] & above[1:]):
-        raise MeasurementError("|T| crosses 1 more than once, so the crossover is ambiguous")
+        raise failure("|T| crosses 1 more than once, so the crossover is ambiguous")
+
+    # Fail any tone past -180 deg with |T| above 1, even where the phase comes back before the crossover.
+    # A phase read on one branch per tone cannot tell such a loop from one a whole turn further round.
+    past = np.flatnonzero(above & (phase < -180))
+    if past.size:
+        where = past[0]
+        raise failure(
+            f"phase of T is {phase[where]:.1f} deg at {frequencies[where] / 1e6:g} MHz, where |T| is "
+            f"{magnitude[where]:.3g}, so the loop is past -180 deg with |T| above 1"
+        )
 
     # log-log interpolation between the straddling tones
     index = falls[0]
     low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
     fraction = low / (low - high)
     log_frequency = np.log(frequencies[index]) + fraction * np.log(frequencies[index + 1] / frequencies[index])
-    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(np.exp(log_frequency)), float(180 + crossing_phase)
+    frequency = float(np.exp(log_frequency))
+    margin = float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+
+    # margin
+    if not -180 <= margin <= 180:
+        raise failure(f"phase margin of {margin:.1f} deg lies outside -180 to 180 deg")
+    if margin < 0:
+        raise failure(
+            f"phase margin is {margin:.1f} deg at the crossover, {frequency / 1e6:.3g} MHz, so the loop is unstable"
+        )
+    return frequency, margin
 
 
 def injected_voltage(run, path, amplitude, frequencies):
@@ -155,6 +204,12 @@ def measure():
     directory = folder()
     frequencies = tones(directory / DECK_COPY)
     gain = loop_gain(directory / "loop_v.txt", directory / "loop_i.txt", frequencies)
+
+    # sign-off reads stdout, so the note goes to stderr
+    peak = resonant_peak(frequencies, gain)
+    if peak:
+        print(f"echora.loop: note: {peak}", file=sys.stderr)
+
     frequency, margin = crossover(frequencies, gain)
     return {"phase_margin_deg": margin, "crossover_mhz": frequency / 1e6}
 

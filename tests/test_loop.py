@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from echora.loop import CURRENT_AMPLITUDE, crossover, return_ratio, tones
+from echora.loop import CURRENT_AMPLITUDE, crossover, resonant_peak, return_ratio, tones
 from echora.wrdata import MeasurementError
 
 VOLTAGE_AMPLITUDE = 2e-3
@@ -32,9 +32,12 @@ class Network:
     def input(self, frequency):
         return 1 / (1 / self.input_resistance + 2j * np.pi * frequency * self.input_capacitance)
 
+    def shunt(self, frequency):
+        return 1 / (1 / self.input(frequency) + 1 / self.load)
+
     def return_ratio(self, frequency):
         # by hand: the source sees Zo into Zi parallel Zl once x and fbd are joined
-        shunt = 1 / (1 / self.input(frequency) + 1 / self.load)
+        shunt = self.shunt(frequency)
         return self.amplifier(frequency) * shunt / (shunt + self.output)
 
     def probe(self, frequency, voltage, current):
@@ -53,8 +56,45 @@ class Network:
         return frequency, 180 + np.degrees(np.angle(self.return_ratio(frequency)))
 
 
+class Lifted(Network):
+    """Network with its second pole doubled and a double zero above it, which lifts the phase back from -180 deg."""
+
+    def __init__(self, zero, *arguments):
+        super().__init__(*arguments)
+        self.zero = zero
+
+    def amplifier(self, frequency):
+        lift = (1 + 1j * frequency / self.zero) ** 2 / (1 + 1j * frequency / self.second_pole)
+        return super().amplifier(frequency) * lift
+
+
+class Tabled(Network):
+    """STEADY's passive parts behind an amplifier set to give a chosen loop gain at each tone."""
+
+    def __init__(self, magnitude, phase):
+        super().__init__(None, None, None, 2e3, 17.5e3, 50e3, 0.5e-12)
+        self.table = dict(zip(TONES, np.array(magnitude) * np.exp(1j * np.radians(phase))))
+
+    def amplifier(self, frequency):
+        shunt = self.shunt(frequency)
+        return self.table[frequency] * (shunt + self.output) / shunt
+
+
 STEADY = Network(2000, 1.5e3, 4e6, 2e3, 17.5e3, 50e3, 0.5e-12)
 MARGINAL = Network(3000, 1.5e3, 1.2e6, 2e3, 17.5e3, 50e3, 0.5e-12)
+
+# -179.5 deg at the first tone and rising from there, crossing at 1.2 MHz with about 77 deg of margin
+LIFTED = Lifted(146.53e3, 2.936e5, 1e3, 10e3, 2e3, 17.5e3, 50e3, 0.5e-12)
+
+# the same loop with a slightly higher zero, so that its first tone dips to -180.5 deg
+DIPPED = Lifted(149.15e3, 2.936e5, 1e3, 10e3, 2e3, 17.5e3, 50e3, 0.5e-12)
+
+# the first three tones of a no-load run at ss with 2.2 nF on VOUT, once printed as 395 deg of margin,
+# and four more falling away
+RESONANT = Tabled([1.14, 2.02, 0.25, 0.12, 0.08, 0.05, 0.02], [167, -127, 179, 160, 150, 140, 110])
+
+# a stable loop with 50 deg of margin at 0.707 MHz, peaking at the second tone
+PEAKED = Tabled([3.0, 4.0, 2.0, 0.5, 0.3, 0.2, 0.1], [-100, -110, -120, -140, -150, -160, -170])
 
 
 def waveform(time, phasors, offset, ripple):
@@ -167,11 +207,107 @@ def test_crossover_follows_the_falling_magnitude(index):
     assert margin == pytest.approx(180 + np.degrees((phase[index] + phase[index + 1]) / 2), abs=1e-9)
 
 
-def test_phase_is_unwrapped_past_minus_180():
+def test_margin_under_zero_fails():
+    # the tone beyond the crossover reads -200 deg, not +160 deg
     frequencies = np.array([1e6, 2e6, 3e6])
     gain = np.array([4.0, 2.0, 0.5]) * np.exp(1j * np.radians([-150.0, -170.0, -200.0]))
-    _, margin = crossover(frequencies, gain)
-    assert margin == pytest.approx(180 - 185, abs=1e-9)
+    message = r"phase margin is -5\.0 deg at the crossover, 2\.45 MHz, so the loop is unstable"
+    with pytest.raises(MeasurementError, match=message):
+        crossover(frequencies, gain)
+
+
+def test_tones_past_minus_180_under_unity_gain_are_allowed():
+    frequencies = np.array([1e6, 2e6, 3e6, 4e6])
+    gain = np.array([4.0, 2.0, 0.5, 0.2]) * np.exp(1j * np.radians([-120.0, -140.0, -160.0, -230.0]))
+    frequency, margin = crossover(frequencies, gain)
+    assert frequency == pytest.approx(np.sqrt(2e6 * 3e6), rel=1e-9)
+    assert margin == pytest.approx(30.0, abs=1e-9)
+
+
+def test_first_tone_just_short_of_minus_180_reads_the_true_margin():
+    gain = LIFTED.return_ratio(np.array(TONES))
+    assert np.degrees(np.angle(gain[0])) == pytest.approx(-179.5, abs=0.01)
+    frequency, margin = crossover(TONES, gain)
+    true_frequency, true_margin = LIFTED.margin()
+    assert true_margin == pytest.approx(76.7, abs=0.1)
+    assert margin == pytest.approx(true_margin, abs=0.5)
+    assert frequency == pytest.approx(true_frequency, rel=0.01)
+
+
+def test_first_tone_just_past_minus_180_fails():
+    gain = DIPPED.return_ratio(np.array(TONES))
+    assert np.degrees(np.angle(gain[0])) == pytest.approx(179.5, abs=0.01)
+    message = r"^phase of T is -180\.5 deg at 0\.125 MHz, where \|T\| is 22, so the loop is past -180 deg"
+    with pytest.raises(MeasurementError, match=message):
+        crossover(TONES, gain)
+
+
+@pytest.mark.parametrize("phase", [[-120.0, -190.0, -200.0, -170.0, -175.0], [-120.0, -200.0, -190.0, -170.0, -175.0]])
+def test_first_tone_past_minus_180_is_named(phase):
+    frequencies = np.array([0.5e6, 1e6, 1.5e6, 2e6, 2.5e6])
+    gain = np.array([8.0, 4.0, 2.0, 0.5, 0.25]) * np.exp(1j * np.radians(phase))
+    with pytest.raises(MeasurementError, match=rf"phase of T is {phase[1]:.1f} deg at 1 MHz, where \|T\| is 4,"):
+        crossover(frequencies, gain)
+
+
+def test_resonant_loop_fails_with_its_peak():
+    gain = np.array([1.14, 2.02, 0.25]) * np.exp(1j * np.radians([167.0, -127.0, 179.0]))
+    with pytest.raises(MeasurementError) as caught:
+        crossover(TONES[:3], gain)
+    assert str(caught.value) == (
+        "phase of T is -193.0 deg at 0.125 MHz, where |T| is 1.14, so the loop is past -180 deg with |T| above 1 "
+        "(|T| peaks at 2.02 at 0.25 MHz, above 1.14 at the first tone)"
+    )
+
+
+def test_resonant_loop_fails_on_the_bench_files(tmp_path, write, grid, ripple, post):
+    result = post("loop", write_runs(tmp_path, write, runs(RESONANT, grid, ripple)))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    note, error = result.stderr.splitlines()
+    assert note == "echora.loop: note: |T| peaks at 2.02 at 0.25 MHz, above 1.14 at the first tone"
+    assert error == ("echora.loop: phase of T is -193.0 deg at 0.125 MHz, where |T| is 1.14, so the loop is past "
+                     "-180 deg with |T| above 1 (|T| peaks at 2.02 at 0.25 MHz, above 1.14 at the first tone)")
+
+
+def test_peak_of_a_stable_loop_is_noted_on_stderr(tmp_path, write, grid, ripple, post, parse):
+    result = post("loop", write_runs(tmp_path, write, runs(PEAKED, grid, ripple)))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == "echora.loop: note: |T| peaks at 4 at 0.25 MHz, above 3 at the first tone\n"
+    figures = parse(result.stdout)
+    assert set(figures) == {"phase_margin_deg", "crossover_mhz"}
+    assert figures["phase_margin_deg"] == pytest.approx(50.0, abs=0.1)
+    assert figures["crossover_mhz"] == pytest.approx(np.sqrt(0.5), rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "magnitude, peak", [([2.0, 3.0, 5.0, 0.5], "5 at 1.5 MHz"), ([2.0, 5.0, 3.0, 0.5], "5 at 1 MHz")]
+)
+def test_peak_names_the_highest_later_tone(magnitude, peak):
+    frequencies = np.array([0.5e6, 1e6, 1.5e6, 2e6])
+    gain = np.array(magnitude) * np.exp(-1j * np.radians([100.0, 110.0, 120.0, 130.0]))
+    assert resonant_peak(frequencies, gain) == f"|T| peaks at {peak}, above 2 at the first tone"
+
+
+@pytest.mark.parametrize("magnitude", [[3.0, 3.0, 1 / 3], [3.0, 2.0, 0.5], [3.0]])
+def test_no_peak_where_the_loop_gain_never_rises(magnitude):
+    frequencies = np.array([1e6, 2e6, 3e6][:len(magnitude)])
+    assert resonant_peak(frequencies, np.array(magnitude) * np.exp(-1j * np.pi / 2)) is None
+
+
+@pytest.mark.parametrize(
+    "gain, message",
+    [
+        ([4.0, np.nan, 0.5], "not finite at 2 MHz"),
+        ([4.0, complex(np.inf, 1.0), 0.5], "not finite at 2 MHz"),
+        ([4.0, 0.5], "2 loop gains for 3 tones"),
+        ([], "0 loop gains for 3 tones"),
+    ],
+    ids=["nan", "infinite", "short", "empty"],
+)
+def test_garbled_loop_gain_fails(gain, message):
+    with pytest.raises(MeasurementError, match=message):
+        crossover([1e6, 2e6, 3e6], np.array(gain, dtype=complex))
 
 
 @pytest.mark.parametrize(
