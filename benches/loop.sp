@@ -1,7 +1,8 @@
 * Echora loop gain by Tian's two injections, in transient with the pump running
 
-.param t_en=0.2u t_off=20u
+.param t_en=0.2u t_off=30u
 .param injected_voltage=2m injected_current=0
+.param cext=0
 .include benches/sources.spice
 .include spice/echora.spice
 
@@ -14,6 +15,9 @@ XOPEN VIN VSS EN CLK VREF VOUT FBD FBA echora_open
 .ends echora_broken
 XDUT vin 0 en clk vref vout fbd x echora_broken
 RLOAD vout 0 {1.4/max(iload, 1e-9)}
+
+* the integrator's own capacitance on VOUT, beside the block's 100 pF
+CEXT vout 0 {max(cext, 1e-18)}
 
 * seven tones in series, all whole periods of the last 8 us
 * echora.loop reads the frequencies from these lines, so keep their SIN(0 {injected_...} F) form
@@ -40,7 +44,8 @@ set wr_singlescale
 set wr_vecnames
 save v(x) v(fbd) i(vtian)
 
-tran 1n 14u 0 5n
+* 12 us before the window, so that waking into the largest capacitance at no load has settled
+tran 1n 20u 0 5n
 wrdata loop_v.txt v(x) v(fbd) i(vtian)
 
 alterparam injected_voltage=0
@@ -49,7 +54,7 @@ reset
 * reset reloads the kit's models, so the well diodes take their series term again
 altermod xdut.xopen.xpass.xdpw:diodeint rs=900
 altermod xdut.xopen.xpass.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=900
-tran 1n 14u 0 5n
+tran 1n 20u 0 5n
 wrdata loop_i.txt v(x) v(fbd) i(vtian)
 .endc
 .end
