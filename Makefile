@@ -18,7 +18,7 @@ BLOCKS := echora_pass echora_divider echora_output_cap
 SOURCES := $(BLOCKS:%=xschem/src/%.cir)
 DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core echora_limit
 
-.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise breakdown
+.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise poles breakdown
 
 all: netlists
 
@@ -141,6 +141,13 @@ bode: python-deps netlists layout model
 	signoff sim signoff/echora.toml model --corner ff --out $(BODE_RUN)/fit
 	signoff sim signoff/echora.toml loop --corner ff --at iload=1e-3,10e-3 -j $(JOBS) --out $(BODE_RUN)/loop
 	$(PYTHON) -m echora.bode $(BODE_RUN)/fit $(BODE_RUN)/loop $(BODE_RUN) doc/plots/bode.png --jobs $(JOBS)
+
+# poles of the loop at no load on the model-assisted circuit, without and with 470 pF on VOUT, too long for CI
+POLES_RUN := build/poles
+POLES_CORNER ?= ff
+poles: python-deps netlists layout model
+	signoff sim signoff/echora.toml model --corner $(POLES_CORNER) --out $(POLES_RUN)/$(POLES_CORNER)/fit
+	$(PYTHON) -m echora.poles $(POLES_RUN)/$(POLES_CORNER)/fit $(POLES_RUN)/$(POLES_CORNER) --cext 0 470e-12 --jobs $(JOBS)
 
 # output noise by .noise on the model-assisted circuit at tt and 10 mA
 NOISE_RUN := build/noise
