@@ -18,7 +18,7 @@ BLOCKS := echora_pass echora_divider echora_output_cap
 SOURCES := $(BLOCKS:%=xschem/src/%.cir)
 DRAWN := echora_amp echora_bias echora_pump echora_enable echora_core echora_limit
 
-.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode noise breakdown
+.PHONY: all python-deps schematics netlists check-netlists compare-netlists schematic-png signoff test main layout layout-png model clean budget mismatch crossings datasheet-plots sweep bode capacitance noise breakdown
 
 all: netlists
 
@@ -141,6 +141,16 @@ bode: python-deps netlists layout model
 	signoff sim signoff/echora.toml model --corner ff --out $(BODE_RUN)/fit
 	signoff sim signoff/echora.toml loop --corner ff --at iload=1e-3,10e-3 -j $(JOBS) --out $(BODE_RUN)/loop
 	$(PYTHON) -m echora.bode $(BODE_RUN)/fit $(BODE_RUN)/loop $(BODE_RUN) doc/plots/bode.png --jobs $(JOBS)
+
+# loop phase margin against capacitance on VOUT at 0, 1 and 10 mA, tt, ss and ff, too long for CI
+# signoff sim exits 1 once a run misses the 45 deg row, as the larger capacitances at no load do, so the
+# plot step goes on whenever values.csv was written. It fails by itself on a garbled file or one without values.
+CAPACITANCE_RUN := build/capacitance
+capacitance: python-deps netlists layout
+	signoff sim signoff/echora.toml loop --corner tt,ss,ff --at iload=0,1e-3,10e-3 \
+	  --at cext=0,100e-12,220e-12,330e-12,470e-12,680e-12 -j $(JOBS) --out $(CAPACITANCE_RUN) \
+	  || test -s $(CAPACITANCE_RUN)/spec/values.csv
+	$(PYTHON) -m echora.capacitance $(CAPACITANCE_RUN) doc/plots/phase_margin_capacitance.png
 
 # output noise by .noise on the model-assisted circuit at tt and 10 mA
 NOISE_RUN := build/noise

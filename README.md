@@ -84,7 +84,7 @@ make test
 
 Both first install numpy, scipy, pytest and matplotlib into a virtual environment, `build/venv`, made with `python3 -m venv`. Every Python step of the Makefile runs from it, and its `bin/` leads the PATH of every recipe, so the benches' post steps that `signoff` calls as `python3` find the same packages. The interpreter that made it is never installed into, which matters where it is marked externally managed. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), compiles the pump model (`make model`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
 
-Longer runs, outside CI: `make breakdown` (the input current split by block at no load and in power-down, at tt and ff, on the core's schematic), `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), and `make sweep`, `make bode` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain and output noise on the regulator with the averaged pump); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
+Longer runs, outside CI: `make breakdown` (the input current split by block at no load and in power-down, at tt and ff, on the core's schematic), `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make sweep`, `make bode` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain and output noise on the regulator with the averaged pump), and `make capacitance` (the loop bench's phase margin against added capacitance on VOUT from 0 to 680 pF at 0, 1 and 10 mA, worst of tt, ss and ff, with its table in `build/capacitance/capacitance.txt`); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
 
 ## Notes on the kit models
 
