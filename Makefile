@@ -142,12 +142,13 @@ bode: python-deps netlists layout model
 	signoff sim signoff/echora.toml loop --corner ff --at iload=1e-3,10e-3 -j $(JOBS) --out $(BODE_RUN)/loop
 	$(PYTHON) -m echora.bode $(BODE_RUN)/fit $(BODE_RUN)/loop $(BODE_RUN) doc/plots/bode.png --jobs $(JOBS)
 
-# poles of the loop at no load on the model-assisted circuit, without and with 470 pF on VOUT, too long for CI
+# poles of the loop at no load on the model-assisted circuit, without and with capacitance on VOUT, too long for CI
 POLES_RUN := build/poles
 POLES_CORNER ?= ff
+POLES_CEXT ?= 0 220e-12 470e-12
 poles: python-deps netlists layout model
 	signoff sim signoff/echora.toml model --corner $(POLES_CORNER) --out $(POLES_RUN)/$(POLES_CORNER)/fit
-	$(PYTHON) -m echora.poles $(POLES_RUN)/$(POLES_CORNER)/fit $(POLES_RUN)/$(POLES_CORNER) --cext 0 470e-12 --jobs $(JOBS)
+	$(PYTHON) -m echora.poles $(POLES_RUN)/$(POLES_CORNER)/fit $(POLES_RUN)/$(POLES_CORNER) --cext $(POLES_CEXT) --jobs $(JOBS)
 
 # loop phase margin against capacitance on VOUT at 0, 1 and 10 mA, tt, ss and ff, too long for CI
 # signoff sim exits 1 once a run misses the 45 deg row, as the larger capacitances at no load do, so the

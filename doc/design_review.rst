@@ -615,3 +615,31 @@ Every row of the specification and every row of our own is met in runs G, Y and 
    * - phase margin at 0, 1 and 10 mA, at least 50 deg
      - 85.2 / 86.1 / 84.3 deg at 1 and 10 mA and 59.9 / 64.3 / 56.1 deg at no load, 84.7 and 56.4 deg at the worst crossings (ss_passives_low at 1 mA, fs_hot_high at no load). Met
      - G, Y
+
+Capacitance on VOUT
+-------------------
+
+Findings 43 and 44 came from loop runs with capacitance added on VOUT. The loop bench now takes that capacitance as its parameter ``cext``, runs 12 us before its 8 us window so that a wake-up into it has settled, and the measurement reads each tone's phase on its own branch. A 15 pF lead capacitor across the divider's upper arm raises the margin at no load. Figures at tt, ss and ff come from run I (``signoff run signoff/echora.toml -j 7`` on commit f76f5b9), the margin against capacitance from ``make capacitance JOBS=7`` on the same netlists, and the poles from ``make poles`` at ff, before the lead on commit 426efe1 (``make poles JOBS=2``) and after it on commit f76f5b9 (its two steps run by hand).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - After this stage
+   * - 43
+     - With capacitance added on VOUT beside the block's 100 pF, the no-load margin at ff falls from 56.0 deg to 42.9, 34.4 and 28.7 deg with 100, 220 and 470 pF.
+     - high
+     - The follower's output pole at no load is 1.04 MHz with nothing added and 0.21 MHz with 470 pF, under the 0.36 MHz crossover (``make poles``, commit 426efe1). A 15 pF lead from VOUT to FB puts a zero near 0.45 MHz. The datasheet allows 0 to 220 pF on VOUT.
+     - phase_margin_cext row at no load with 220 pF at every corner and at the crossings, its planted fault (the lead across the lower arm), ``make capacitance``
+     - At 220 pF 53.5 / 58.9 / 48.8 deg at tt / ss / ff, and at least 95.1 deg at 1 and 10 mA. The aim of 470 pF at 45 deg is not met: 45.3 / 50.5 / 40.8 deg at no load. Of three recorded attempts the best, 49.9 deg at ff, needs C_G of 103 pF and wakes in 5.77 us at ss (failure notes, "Margin lost to capacitance on VOUT at no load").
+   * - 44
+     - With 2.2 nF at no load and ss the loop bench printed 395.08 deg for a loop already past -180 deg where |T| was above 1.
+     - high
+     - Each tone's phase lies between -360 and 0 deg by itself. A tone past -180 deg with |T| above 1, or a margin under 0 deg, fails the measurement, and a rise of |T| above its first tone is noted.
+     - ``tests/test_loop.py``: a first tone at -179.5 and at -180.5 deg, a margin of -5 deg, and the resonant loop of this finding, end to end through the post
+     - The tests pass in ``make test``. On the 20 us bench the same case (no lead, ss, 2.2 nF) now stops with |T| of 0.85 at the first tone, and with the lead it reads 33.1 deg (``signoff sim signoff/echora.toml loop --corner ss --at iload=0 --at cext=2.2e-9``).

@@ -92,10 +92,25 @@ def read_iload(path):
     return found.pop()
 
 
+def read_cext(path):
+    """Capacitance added on VOUT in a deck copy: the last .param cext, as ngspice takes it, or none."""
+    text = text_of(path, MeasurementError, "utf-8")
+    found = re.findall(r"^\.param\s+cext\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if not found:
+        return 0.0
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"{path}: cext {found[-1]!r} is not a number") from None
+
+
 def transient_runs(out):
-    """The loop bench's run folders under a signoff sim --out folder, by load."""
+    """The loop bench's run folders under a signoff sim --out folder, by load, with nothing added on VOUT."""
     runs = {}
     for deck in sorted(Path(out).glob(f"spec/loop/*/{DECK_COPY}")):
+        # rows with capacitance added on VOUT run in the same folder, and the .ac deck has none
+        if read_cext(deck) != 0:
+            continue
         iload = read_iload(deck)
         if any(np.isclose(iload, other, rtol=1e-6) for other in runs):
             raise MeasurementError(f"{out}: two loop runs at {load_label(iload)}")

@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 from echora import bode
-from echora.bode import ac_loop_gain, read_ac, read_iload, transient_runs
+from echora.bode import ac_loop_gain, read_ac, read_cext, read_iload, transient_runs
 from echora.loop import crossover
 from echora.wrdata import MeasurementError
 
@@ -159,6 +159,37 @@ def test_transient_runs_are_found_by_load(tmp_path):
     assert runs[0.01].name == "ff_iload_0.01"
     assert bode.matching(runs, 10e-3).name == "ff_iload_0.01"
     assert bode.matching(runs, 5e-3) is None
+
+
+def test_runs_with_capacitance_on_vout_are_left_out(tmp_path):
+    loop_run(tmp_path, "ff_iload_0.001", "0.001")
+    loop_run(tmp_path, "ff_iload_0.01", "0.01")
+    for name, iload in [("ff_cext_2.2e-10_iload_0.001", "0.001"), ("ff_cext_2.2e-10_iload_0.01", "0.01")]:
+        folder = loop_run(tmp_path, name, iload)
+        deck = folder / "run.sp"
+        deck.write_text(".param cext=2.2e-10\n" + deck.read_text() + ".param cext=0\n.param cext=2.2e-10\n")
+    runs = transient_runs(tmp_path)
+    assert sorted(runs) == pytest.approx([1e-3, 10e-3])
+    assert {folder.name for folder in runs.values()} == {"ff_iload_0.001", "ff_iload_0.01"}
+
+
+@pytest.mark.parametrize("text, value", [
+    ("* run\n.param cext=0\n", 0.0),
+    ("* run\n", 0.0),
+    ("* run\n.param cext=0\n.param cext=4.7e-10\n", 4.7e-10),
+    ("* run\n.param cext=4.7e-10\n.param cext=0\n", 0.0),
+])
+def test_the_last_cext_is_read(tmp_path, text, value):
+    path = tmp_path / "run.sp"
+    path.write_text(text)
+    assert read_cext(path) == value
+
+
+def test_garbled_cext_fails(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text("* run\n.param cext=470p\n")
+    with pytest.raises(MeasurementError, match="is not a number"):
+        read_cext(path)
 
 
 def test_two_runs_at_one_load_fail(tmp_path):

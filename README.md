@@ -33,38 +33,44 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run G, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 5` on commit d6941d7, SIGNOFF PASS), which CI run H repeats on the same netlists and benches, and from run H's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), and the core's own rows from run H's sign-off of the core alone (`signoff run signoff/core.toml` on commit 3fd6cbd, before the divider's lead capacitor, which lies outside the core). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
 
 | Row | Limit | Worst | At | Run |
 |---|---|---|---|---|
-| function_tt | at most 3 % | 0.012 % | tt | G |
-| function | at most 3 % | 0.061 % | ff | G |
-| gate_clamp | at most 1.6 V | 1.03 V | ss | G |
-| accuracy | at most 3 % | 0.34 % | ss, 1.98 V, sample 6 | G |
-| undershoot | at most 150 mV | 121.4 mV | ff | G |
-| wakeup | at most 5 us | 2.70 us | ss | G |
-| rejection | at least 26 dB | 28.3 dB | ff, 1.70 V | G |
-| phase_margin | at least 45 deg | 84.3 deg | ff, 1 mA | G |
-| quiescent | at most 250 uA | 224.4 uA | tt | G |
-| powerdown | at most 40 uA | 22.7 uA | ff | G |
-| startup | at most 3 % | 0.018 % | ff | G |
-| model_undershoot | at most 20 % | 0.26 % | ss | G |
-| rejection_5mhz (stretch) | at least 20 dB | 26.3 dB | ff, 1.70 V | G |
-| ripple (stretch) | at most 3 mV | 0.25 mV | ff | G |
-| short_gate_clamp, 0.5 Ohm short, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.276 V | ss, 1.98 V | G |
-| hard_short_gate_clamp, 0.1 Ohm short with 1 ns edges, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.542 V | ss | G |
-| hard_short_oxide_stress (own) | at most 1.8 V | 1.542 V | ss | G |
-| short_current and hard_short_current (own) | at most 50 mA | 18.4 mA | tt, 1.98 V, 0.1 Ohm | G |
-| hard_short_recover (own) | at most 5 us | 2.75 us | ss | G |
-| limit_threshold (own) | at least 15 mA | 33.9 mA | ss | G |
-| release_overshoot, at the corner's input and at 1.98 V (own) | at most 1.60 V | 1.400 V | every corner | G |
-| release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 2.36 us | ss | G |
-| short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | G |
-| other own rows (oxide stress, no-load margin, signed errors, divider) | see the datasheet | all met | | G |
+| function_tt | at most 3 % | 0.23 % | tt | I |
+| function | at most 3 % | 0.37 % | ss | I |
+| gate_clamp | at most 1.6 V | 1.04 V | ss | I |
+| accuracy | at most 3 % | 0.33 % | ss, 1.98 V, sample 6 | I |
+| undershoot | at most 150 mV | 121.0 mV | ff | I |
+| wakeup | at most 5 us | 3.55 us | ss | I |
+| rejection | at least 26 dB | 30.9 dB | ff, 1.70 V | I |
+| phase_margin | at least 45 deg | 100.0 deg | ff, 1 mA | I |
+| quiescent | at most 250 uA | 224.4 uA | tt | I |
+| powerdown | at most 40 uA | 22.7 uA | ff | I |
+| startup | at most 3 % | 0.019 % | ff | I |
+| model_undershoot | at most 20 % | 0.45 % | ss | I |
+| rejection_5mhz (stretch) | at least 20 dB | 26.5 dB | ff, 1.70 V | I |
+| ripple (stretch) | at most 3 mV | 0.27 mV | ff | I |
+| phase_margin_no_load (own) | at least 45 deg | 68.6 deg | ff | I |
+| phase_margin_cext, no load with 220 pF added on VOUT (own) | at least 45 deg | 48.8 deg | ff | I |
+| short_gate_clamp, 0.5 Ohm short, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.274 V | ss, 1.98 V | I |
+| hard_short_gate_clamp, 0.1 Ohm short with 1 ns edges, at the corner's input and at 1.98 V (own) | at most 1.6 V | 1.535 V | ss, 1.98 V | I |
+| hard_short_oxide_stress (own) | at most 1.8 V | 1.535 V | ss, 1.98 V | I |
+| short_current and hard_short_current (own) | at most 50 mA | 18.4 mA | tt, 1.98 V, 0.1 Ohm | I |
+| hard_short_recover (own) | at most 5 us | 3.51 us | ss | I |
+| limit_threshold (own) | at least 15 mA | 34.7 mA | ss | I |
+| release_overshoot, at the corner's input and at 1.98 V (own) | at most 1.60 V | 1.400 V | every corner | I |
+| release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 3.15 us | ss | I |
+| short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | I |
+| other own rows (oxide stress, signed errors, divider) | see the datasheet | all met | | I |
 | vboost (core) | at least 2.9 V | 3.128 V | ss | H |
 | DRC and LVS (core) | clean, match | no violation; 89 devices and 10 ports match | | H |
 
-The untrimmed error budget (`make budget` on run G) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet. The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) meet every row. Every aim we set before the rest is drawn is met at every corner and crossing: GATE within 1.6 V of VOUT in both shorts (1.545 V at worst), undershoot at most 130 mV (126.8 mV at ff_passives_high), quiescent at most 225 uA at tt (224.4 uA), rejection at least 28 dB (28.10 dB at ff_passives_high and 1.70 V), wake-up at most 4 us (2.70 us) and phase margin at least 50 deg at 0, 1 and 10 mA (56.1 deg at no load). The margin table is in the datasheet's section on the clamp and the limit.
+The untrimmed error budget (`make budget` on run I) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet.
+
+The loop holds 45 deg of phase margin at every corner and load with up to 220 pF added on VOUT beside the block's own 100 pF, which the datasheet gives as the allowed range (`make capacitance`). Our aim was 470 pF, where the no-load margin reads 40.8 deg at ff. Three recorded attempts did not meet it together with the wake-up aim of 4 us, and the failure notes give them with the best figure, 49.9 deg at a wake-up of 5.77 us. The divider's 15 pF lead capacitor that sets this range also raised the rejection at 1 MHz by about 2.5 dB and slowed the wake-up at ss from 2.70 to 3.55 us.
+
+The crossings of the specification's ranges (`make crossings`, `doc/crossings.md`) are in run K. Every aim we set before the rest is drawn, other than the 470 pF above, is met at every corner: GATE within 1.6 V of VOUT in both shorts (1.535 V at worst), undershoot at most 130 mV (121.0 mV), quiescent at most 225 uA at tt (224.4 uA), rejection at least 28 dB (30.9 dB), wake-up at most 4 us (3.55 us) and phase margin at least 50 deg at 0, 1 and 10 mA (68.6 deg at no load). The margin table is in the datasheet's section on the clamp and the limit.
 
 ## Running it
 
@@ -84,7 +90,7 @@ make test
 
 Both first install numpy, scipy, pytest and matplotlib into a virtual environment, `build/venv`, made with `python3 -m venv`. Every Python step of the Makefile runs from it, and its `bin/` leads the PATH of every recipe, so the benches' post steps that `signoff` calls as `python3` find the same packages. The interpreter that made it is never installed into, which matters where it is marked externally managed. CI (`.ci/run`) rebuilds the netlists and checks them against the committed ones, draws the core (`make layout`, a Magic script that writes `build/layout/echora_core.gds`), compiles the pump model (`make model`), runs `signoff run` on every configuration in `signoff/`, runs the error budget (`make budget`), prints `signoff/pending` and then runs `make test`.
 
-Longer runs, outside CI: `make breakdown` (the input current split by block at no load and in power-down, at tt and ff, on the core's schematic), `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make sweep`, `make bode`, `make poles` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain, the loop's poles at no load without and with 470 pF on VOUT, and output noise on the regulator with the averaged pump), and `make capacitance` (the loop bench's phase margin against added capacitance on VOUT from 0 to 680 pF at 0, 1 and 10 mA, worst of tt, ss and ff, with its table in `build/capacitance/capacitance.txt`); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
+Longer runs, outside CI: `make breakdown` (the input current split by block at no load and in power-down, at tt and ff, on the core's schematic), `make mismatch` (100 mismatch samples of the accuracy bench at ff and 1.70 V), `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make sweep`, `make bode`, `make poles` and `make noise` (rejection from 10 kHz to 50 MHz, .ac loop gain, the loop's poles at no load without and with 220 and 470 pF on VOUT, and output noise on the regulator with the averaged pump), and `make capacitance` (the loop bench's phase margin against added capacitance on VOUT from 0 to 680 pF at 0, 1 and 10 mA, worst of tt, ss and ff, with its table in `build/capacitance/capacitance.txt`); `JOBS=N` sets their cores. `make datasheet-plots` redraws the datasheet's other curves from the last whole sign-off run, `make layout-png` the layout picture and `make schematic-png` the schematics.
 
 ## Notes on the kit models
 

@@ -1,6 +1,6 @@
 # Echora datasheet
 
-Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance. A thick-oxide NMOS clamp keeps GATE within 1.6 V of VOUT in every short that the benches apply, and a replica of the follower limits the current into a short to at most 18.4 mA over the corners. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
+Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt source follower in a deep n-well passes up to 10 mA from a 1.70 to 1.98 V input, and its gate is driven by a PMOS-input folded-cascode amplifier that runs from a local charge-pump doubler, so the dropout carries no threshold. It wakes from power-down to within 2 % of its output in under 5 us and holds 1 to 10 mA load steps with 100 pF of on-chip MIM capacitance, and it stays stable with up to 220 pF of the integrator's own capacitance added on VOUT. A thick-oxide NMOS clamp keeps GATE within 1.6 V of VOUT in every short that the benches apply, and a replica of the follower limits the current into a short to at most 18.4 mA over the corners. The pump, bias and amplifier form the drawn core. The pass device, divider, enable block, current limit and output capacitor are schematics.
 
 ## Pins
 
@@ -20,6 +20,7 @@ Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt
 | Input VIN | 1.70 to 1.98 V |
 | Temperature | -40 to 100 C |
 | Load | 0 to 10 mA, steps of 1 to 10 mA with edges of 10 ns or more |
+| Capacitance added on VOUT | 0 to 220 pF beside the block's own 100 pF (cell supply, decoupling, varactors) |
 | Clock | 10 MHz, driven through 50 Ohm with 1 ns edges in every bench |
 | Reference | 0.70 V through 1 kOhm in every bench, with no error of its own |
 | Enable | VIN level through 1 kOhm with 1 ns edges |
@@ -32,92 +33,107 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| G | `signoff run signoff/echora.toml -j 5`, outside CI | commit d6941d7 | SIGNOFF PASS, 35 of 35 rows, 3 of 3 faults |
-| H | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | commit 3fd6cbd | SIGNOFF PASS on both configurations (core: 6 checks, echora: 35 of 35 rows, 3 of 3 faults), budget met, 307 tests passed, 14 min 53 s; its figures equal run G's |
-| Y | `make crossings JOBS=3` (`doc/crossings.md`) | commit d6941d7 | SIGNOFF PASS, 22 of 22 rows |
-| Z | `signoff sim benches/crossings.toml rejection --corner CROSSING --at vdd=1.70` at the four crossings at 1.98 V | commit d6941d7 | every run met |
+| I | `signoff run signoff/echora.toml -j 7`, outside CI | commit f76f5b9 | SIGNOFF PASS, 36 of 36 rows, 4 of 4 faults |
+| J | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | see the README | see the README |
+| K | `make crossings JOBS=5` (`doc/crossings.md`) | commit f76f5b9 | see `doc/crossings.md` |
+| H | `bash .ci/run` before the lead capacitor, for the core's own rows, which the lead does not reach | commit 3fd6cbd | SIGNOFF PASS on both configurations |
 
-Runs G and H simulate the same netlists, benches and seeds. signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
+signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Margin | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Function, typical corner | at most 3 % | 0.012 % | 0.012 % | tt | 2.99 % | extracted core | G |
-| Function, every corner | at most 3 % | 0.012 % | 0.061 % | ff | 2.94 % | extracted core | G |
-| Gate clamp, gate above output (wake-up and a 5 Ohm overload) | at most 1.6 V | 1.02 V | 1.03 V | ss | 0.57 V | extracted core | G |
-| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | 0.33 % | 0.34 % | ss, 1.98 V, sample 6 | 2.66 % | extracted core | G |
-| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 102.7 mV | 121.4 mV | ff | 28.6 mV | extracted core | G |
-| Wake-up to 2 % at 5 mA | at most 5 us | 1.88 us | 2.70 us | ss | 2.30 us | extracted core | G |
-| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 29.1 dB | 28.3 dB | ff | 2.3 dB | extracted core | G |
-| Phase margin at 1 and 10 mA | at least 45 deg | 85.2 deg | 84.3 deg | ff, 1 mA | 39.3 deg | extracted core | G |
-| Quiescent current, no load, pump included | at most 250 uA | 224.4 uA | 224.4 uA | tt | 25.6 uA | extracted core | G |
-| Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 22.7 uA | ff | 17.3 uA | extracted core | G |
-| Start-up with EN held high, slow input ramp | at most 3 % | 0.011 % | 0.018 % | ff | 2.98 % | extracted core | G |
-| Model undershoot against the transistors | at most 20 % | 0.001 % | 0.26 % | ss | 19.7 % | model and extracted core | G |
-| Rejection at 5 MHz (stretch) | at least 20 dB | 27.8 dB | 26.3 dB | ff | 6.3 dB | extracted core | G |
-| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.15 mV | 0.25 mV | ff | 2.75 mV | extracted core | G |
-| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.735 V | 1.759 V | ff | 0.041 V | extracted core | G |
-| Phase margin at no load (own row) | at least 45 deg | 59.9 deg | 56.1 deg | ff | 11.1 deg | extracted core | G |
-| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | +0.56 % | +0.58 % | ss, 1.98 V | 1.42 % | extracted core | G |
-| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | +0.56 % | -0.63 % | ff, 1.70 V | 1.37 % | extracted core | G |
-| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | +0.54 % | +0.56 % | ss, 1.98 V | 0.94 % | extracted core | G |
-| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.61 % | +0.62 % | ss | 0.28 % | divider schematic | G |
-| Current into a 0.5 Ohm short, settled (own row) | at most 50 mA | 16.6 mA | 16.6 mA | tt | 33.4 mA | extracted core | G |
-| Limit threshold, load where VOUT has fallen 2 % (own row) | at least 15 mA | 38.0 mA | 33.9 mA | ss | 18.9 mA | extracted core | G |
-| VOUT after a 5 Ohm overload is released (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | G |
-| The same at 1.98 V (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | G |
-| Back within 2 % after the release (own row) | at most 5 us | 1.57 us | 2.36 us | ss | 2.64 us | extracted core | G |
-| The same at 1.98 V (own row) | at most 5 us | 1.51 us | 2.22 us | ss | 2.78 us | extracted core | G |
-| Thin-oxide stress in a 0.5 Ohm short at 1.98 V, pass device and replica (own row) | at most 1.8 V | 1.330 V | 1.456 V | ff | 0.344 V | extracted core | G |
-| GATE over VOUT in a 0.5 Ohm short (own row) | at most 1.6 V | 1.182 V | 1.259 V | ss | 0.341 V | extracted core | G |
-| The same at 1.98 V (own row) | at most 1.6 V | 1.194 V | 1.276 V | ss | 0.324 V | extracted core | G |
-| GATE over VOUT in a 0.1 Ohm short with 1 ns edges (own row) | at most 1.6 V | 1.483 V | 1.542 V | ss | 0.058 V | extracted core | G |
-| The same at 1.98 V (own row) | at most 1.6 V | 1.481 V | 1.540 V | ss | 0.060 V | extracted core | G |
-| Thin-oxide stress in the 0.1 Ohm short (own row) | at most 1.8 V | 1.483 V | 1.542 V | ss | 0.258 V | extracted core | G |
-| The same at 1.98 V (own row) | at most 1.8 V | 1.481 V | 1.540 V | ss | 0.260 V | extracted core | G |
-| Current into the 0.1 Ohm short, settled (own row) | at most 50 mA | 16.4 mA | 16.4 mA | tt | 33.6 mA | extracted core | G |
-| The same at 1.98 V (own row) | at most 50 mA | 18.4 mA | 18.4 mA | tt | 31.6 mA | extracted core | G |
-| Back within 2 % after the 0.1 Ohm short is removed (own row) | at most 5 us | 1.85 us | 2.75 us | ss | 2.25 us | extracted core | G |
-| The same at 1.98 V (own row) | at most 5 us | 1.78 us | 2.60 us | ss | 2.40 us | extracted core | G |
-| Error budget, untrimmed (`make budget`) | at most 3 % | 1.56 % | 1.63 % | ff | 1.37 % | extracted core | G |
+| Function, typical corner | at most 3 % | 0.23 % | 0.23 % | tt | 2.77 % | extracted core | I |
+| Function, every corner | at most 3 % | 0.23 % | 0.37 % | ss | 2.63 % | extracted core | I |
+| Gate clamp, gate above output (wake-up and a 5 Ohm overload) | at most 1.6 V | 1.02 V | 1.04 V | ss | 0.56 V | extracted core | I |
+| Accuracy over line and load, with mismatch, untrimmed | at most 3 % | 0.13 % | 0.33 % | ss, 1.98 V, sample 6 | 2.67 % | extracted core | I |
+| Undershoot, 1 to 10 mA in 10 ns | at most 150 mV | 102.5 mV | 121.0 mV | ff | 29.0 mV | extracted core | I |
+| Wake-up to 2 % at 5 mA | at most 5 us | 2.54 us | 3.55 us | ss | 1.45 us | extracted core | I |
+| Rejection at 1 MHz, 10 mA, 1.70 V | at least 26 dB | 31.6 dB | 30.9 dB | ff | 4.9 dB | extracted core | I |
+| Phase margin at 1 and 10 mA | at least 45 deg | 101.0 deg | 100.0 deg | ff, 1 mA | 55.0 deg | extracted core | I |
+| Quiescent current, no load, pump included | at most 250 uA | 224.4 uA | 224.4 uA | tt | 25.6 uA | extracted core | I |
+| Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 22.7 uA | ff | 17.3 uA | extracted core | I |
+| Start-up with EN held high, slow input ramp | at most 3 % | 0.012 % | 0.019 % | ff | 2.98 % | extracted core | I |
+| Model undershoot against the transistors | at most 20 % | 0.007 % | 0.45 % | ss | 19.6 % | model and extracted core | I |
+| Rejection at 5 MHz (stretch) | at least 20 dB | 27.8 dB | 26.5 dB | ff | 6.5 dB | extracted core | I |
+| Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.16 mV | 0.27 mV | ff | 2.73 mV | extracted core | I |
+| Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.735 V | 1.759 V | ff | 0.041 V | extracted core | I |
+| Phase margin at no load (own row) | at least 45 deg | 71.7 deg | 68.6 deg | ff | 23.6 deg | extracted core | I |
+| Phase margin at no load with 220 pF added on VOUT (own row) | at least 45 deg | 53.5 deg | 48.8 deg | ff | 3.8 deg | extracted core | I |
+| Output error at 1 mA, mean and three sigma (own row) | within ±2 % | +0.55 % | -0.58 % | ss, 1.70 V | 1.42 % | extracted core | I |
+| Output error at 10 mA, mean and three sigma (own row) | within ±2 % | -0.55 % | -0.63 % | ff, 1.70 V | 1.37 % | extracted core | I |
+| Amplifier input error, mean and three sigma (own row) | within ±1.5 % | +0.53 % | +0.56 % | ss, 1.98 V | 0.94 % | extracted core | I |
+| Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.61 % | +0.62 % | ss | 0.28 % | divider schematic | I |
+| Current into a 0.5 Ohm short, settled (own row) | at most 50 mA | 16.6 mA | 16.6 mA | tt | 33.4 mA | extracted core | I |
+| Limit threshold, load where VOUT has fallen 2 % (own row) | at least 15 mA | 38.0 mA | 34.7 mA | ss | 19.7 mA | extracted core | I |
+| VOUT after a 5 Ohm overload is released (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | I |
+| The same at 1.98 V (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | I |
+| Back within 2 % after the release (own row) | at most 5 us | 2.26 us | 3.15 us | ss | 1.85 us | extracted core | I |
+| The same at 1.98 V (own row) | at most 5 us | 2.20 us | 3.02 us | ss | 1.98 us | extracted core | I |
+| Thin-oxide stress in a 0.5 Ohm short at 1.98 V, pass device and replica (own row) | at most 1.8 V | 1.330 V | 1.456 V | ff | 0.344 V | extracted core | I |
+| GATE over VOUT in a 0.5 Ohm short (own row) | at most 1.6 V | 1.181 V | 1.250 V | ss | 0.350 V | extracted core | I |
+| The same at 1.98 V (own row) | at most 1.6 V | 1.193 V | 1.274 V | ss | 0.326 V | extracted core | I |
+| GATE over VOUT in a 0.1 Ohm short with 1 ns edges (own row) | at most 1.6 V | 1.480 V | 1.527 V | ss | 0.073 V | extracted core | I |
+| The same at 1.98 V (own row) | at most 1.6 V | 1.480 V | 1.535 V | ss | 0.065 V | extracted core | I |
+| Thin-oxide stress in the 0.1 Ohm short (own row) | at most 1.8 V | 1.480 V | 1.527 V | ss | 0.273 V | extracted core | I |
+| The same at 1.98 V (own row) | at most 1.8 V | 1.480 V | 1.535 V | ss | 0.265 V | extracted core | I |
+| Current into the 0.1 Ohm short, settled (own row) | at most 50 mA | 16.4 mA | 16.4 mA | tt | 33.6 mA | extracted core | I |
+| The same at 1.98 V (own row) | at most 50 mA | 18.4 mA | 18.4 mA | tt | 31.6 mA | extracted core | I |
+| Back within 2 % after the 0.1 Ohm short is removed (own row) | at most 5 us | 2.53 us | 3.51 us | ss | 1.49 us | extracted core | I |
+| The same at 1.98 V (own row) | at most 5 us | 2.47 us | 3.38 us | ss | 1.62 us | extracted core | I |
+| Error budget, untrimmed (`make budget`) | at most 3 % | 1.56 % | 1.63 % | ff | 1.37 % | extracted core | I |
 | Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.216 V | 3.128 V | ss | 0.228 V | extracted core alone | H |
 | DRC, both decks | no violation | | no violation | | | layout | H |
 | LVS | match | | 89 devices and 10 ports match | | | layout | H |
 
-The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and the clamp adds nothing measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
+The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and neither the clamp nor the divider's lead capacitor adds anything measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
-In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run G's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs. That case was not run.
+In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run I's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs. That case was not run.
 
 ## Curves
 
-The wake-up, load-step, regulation and budget curves are drawn by `make datasheet-plots PLOTS_RUN=build/signoff/echora` from run G's folders, and the rejection, loop-gain and noise curves by their own make targets on commit d6941d7. Each picture names its run folder in its footer.
+The wake-up, load-step, regulation and budget curves are drawn by `make datasheet-plots PLOTS_RUN=build/signoff/echora` from run I's folders, and the rejection, loop-gain, capacitance and noise curves by their own make targets. Each picture names its run folder in its footer, and its caption the commit.
 
 ![Wake-up](plots/wakeup.png)
 
-Wake-up at 5 mA. VOUT enters its 2 % band 1.88 us after EN at tt, 2.70 us at ss and 1.39 us at ff (run G). It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run G).
+Wake-up at 5 mA. VOUT enters its 2 % band 2.54 us after EN at tt, 3.55 us at ss and 1.81 us at ff (run I), against 1.88, 2.70 and 1.39 us before the divider's lead capacitor. It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run I). The last part of the rise is a creep with the time constant of the divider's upper arm and its lead capacitor, 0.36 us, once the loop holds FB at VREF.
 
 ![Load step](plots/load_step.png)
 
-Load step from 1 to 10 mA at 7 us and its release at 11 us, with 10 ns edges. The undershoot is 102.7 mV at tt, 89.9 mV at ss and 121.4 mV at ff, and the overshoot at the release is 124.7, 108.2 and 143.3 mV (run G). The kick lifts GATE by 13.6 to 21.9 mV within the edge (the bench's `gate_lift_mv`), where the weaker kick before it let GATE be dragged down by 11.6 to 12.9 mV, so the drop is now less than the follower's own change of gate-source voltage.
+Load step from 1 to 10 mA at 7 us and its release at 11 us, with 10 ns edges. The undershoot is 102.5 mV at tt, 89.4 mV at ss and 121.0 mV at ff, and the overshoot at the release is 122.5, 107.3 and 140.1 mV (run I). The kick lifts GATE by 14.2 to 22.5 mV within the edge (the bench's `gate_lift_mv`), where the weaker kick before it let GATE be dragged down by 11.6 to 12.9 mV, so the drop is now less than the follower's own change of gate-source voltage.
 
 ![Rejection against frequency](plots/rejection_sweep.png)
 
-Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by `make sweep JOBS=2` on commit d6941d7, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 56.4 dB at 10 kHz to 28.25 dB at 1 MHz and 26.30 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (28.26 and 26.30 dB), and they agree with the averaged pump within 0.01 dB. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
+Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by the two steps of `make sweep`, run by hand with two jobs on commit f76f5b9, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 56.4 dB at 10 kHz to 30.93 dB at 1 MHz and 26.44 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (30.93 and 26.46 dB), and they agree with the averaged pump within 0.02 dB. The divider's lead capacitor raised the 1 MHz point by 2.7 dB, since it brings the loop's feedback from a half towards the whole of VOUT above its zero. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
 
 ![Loop gain](plots/bode.png)
 
-Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 0.743 MHz with 84.6 deg of phase margin, against 0.738 MHz and 84.3 deg from the transient tones, and at 10 mA at 0.732 MHz with 85.8 deg against 0.727 MHz and 85.6 deg (`make bode JOBS=2` on commit d6941d7).
+Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 1.189 MHz with 100.1 deg of phase margin, against 1.177 MHz and 100.0 deg from the transient tones, and at 10 mA at 1.168 MHz with 102.3 deg against 1.156 MHz and 102.1 deg (the three steps of `make bode`, run by hand with one job on the netlists of commit f76f5b9). The divider's lead capacitor doubles the feedback above its zero, so the crossover moved up from about 0.74 MHz and the phase there gained about 16 deg.
+
+![Phase margin against capacitance on VOUT](plots/phase_margin_capacitance.png)
+
+Phase margin of the loop bench against capacitance added on VOUT beside the block's own 100 pF, the worst of tt, ss and ff at each point, from `make capacitance JOBS=7` on the netlists of commit f76f5b9 (extracted core, 54 runs, each one transient of Tian's injections with the pump running). At no load the follower carries only the divider's 30 uA, so its output pole falls as capacitance is added and no load is the worst case. The margin there is 68.6 deg with nothing added, 48.8 deg with 220 pF and 44.4 deg with 330 pF, all at ff. At 1 and 10 mA it stays above 86 deg up to 680 pF. The allowed range is therefore 0 to 220 pF, and our own row holds it at every corner (53.5 / 58.9 / 48.8 deg at tt / ss / ff, run I) and at the crossings (run K). Our aim was 470 pF, where the margin at no load is 45.3 / 50.5 / 40.8 deg. The design review's capacitance section and the failure notes give the attempts.
+
+The loop's poles at no load, by .ac on the regulator with the averaged pump at ff (the two steps of `make poles` with 0, 220 and 470 pF, run by hand on commit f76f5b9; `make poles JOBS=2` on commit 426efe1 gave the same follower poles before the lead):
+
+| Added on VOUT | Amplifier pole | Follower's output pole | Crossover | Phase margin (.ac) |
+|---|---|---|---|---|
+| none | 167 Hz | 1.0 MHz | 0.80 MHz | 70.3 deg |
+| 220 pF | 167 Hz | 0.36 MHz | 0.51 MHz | 51.0 deg |
+| 470 pF | 167 Hz | 0.21 MHz | 0.39 MHz | 41.9 deg |
+
+The divider's 15 pF lead capacitor from VOUT to FB puts a zero near 0.45 MHz and its pole an octave above, which is where the follower's pole sits once the integrator adds 100 to 300 pF. Without it the .ac margin at ff reads 57.3 deg with nothing added and 27.8 deg with 470 pF (`make poles` on commit 426efe1).
 
 ![Output noise](plots/noise.png)
 
-Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (`make noise`). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 40.8 uV rms (`make noise` on commit d6941d7). The density is 167 nV/√Hz at 1 kHz and 43 nV/√Hz at 100 kHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 11.1 uV rms each). The 102 poly resistor elements give 26.5 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-19 V² integrated against 1.7e-9 V² in all, which is negligible.
+Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (the two steps of `make noise`, run by hand on commit f76f5b9). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 32.3 uV rms, against 40.8 uV rms before the divider's lead capacitor, which brings the loop's noise gain from 2 down towards 1 above its zero. The density is 167 nV/√Hz at 1 kHz, 41 nV/√Hz at 100 kHz and 12 nV/√Hz at 1 MHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 9.9 uV rms each). The 102 poly resistor elements give 17.3 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-20 V² integrated against 1.05e-9 V² in all, which is negligible.
 
 ![Line and load regulation](plots/regulation.png)
 
-VOUT at 1 and 10 mA against input at each corner, the mean and three sigma of ten mismatch samples from run G's accuracy rows. The mean load regulation from 1 to 10 mA is at most 1.2 mV (ff, 1.70 V), and the mean line regulation from 1.70 to 1.98 V at most 0.31 mV (ff, 10 mA), both from `make budget` on run G.
+VOUT at 1 and 10 mA against input at each corner, the mean and three sigma of ten mismatch samples from run I's accuracy rows. The mean load regulation from 1 to 10 mA is at most -0.091 % (1.3 mV, ff, 1.70 V), and the mean line regulation from 1.70 to 1.98 V at most +0.024 % (0.34 mV, ss at 1 mA and ff at 10 mA), both from `make budget` on run I.
 
 ![Error budget](plots/budget.png)
 
-The untrimmed error budget per corner from run G (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.56 % at tt, 1.58 % at ss and 1.63 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.18 to 0.19 %, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. The 100-sample run at ff and 1.70 V (`make mismatch JOBS=4` on commit d6941d7) reads an output sigma of 0.253 % at 10 mA (95 % interval 0.222 to 0.294 %) and 0.252 % at 1 mA, with the worst sample at 0.62 % against 3 %. With that sigma in place of the ten-sample one, the budget at ff would read 1.83 %.
+The untrimmed error budget per corner from run I (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.56 % at tt, 1.58 % at ss and 1.63 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.18 to 0.19 %, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. The 100-sample run at ff and 1.70 V (`make mismatch JOBS=4` on commit d6941d7, before the lead capacitor, which carries no DC current) reads an output sigma of 0.253 % at 10 mA (95 % interval 0.222 to 0.294 %) and 0.252 % at 1 mA, with the worst sample at 0.62 % against 3 %. With that sigma in place of the ten-sample one, the budget at ff would read 1.83 %.
 
 ![Core layout](echora_core_layout.png)
 
@@ -125,7 +141,7 @@ The drawn core, 217 171 um² by run H (`make layout-png` draws the picture). The
 
 ## Averaged pump model
 
-`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run G (commit d6941d7).
+`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run I (commit f76f5b9). The fitted pump figures equal run G's, since the lead capacitor is outside the pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,39 +153,39 @@ The drawn core, 217 171 um² by run H (`make layout-png` draws the picture). The
 | Pump alone, 63 % of its rise | 231 ns | 290 ns | 179 ns |
 | Drop below VIN with ON low | 0.91 V | 1.01 V | 0.78 V |
 | Tone fit residual (VBOOST over VIN) | 0.054 | 0.106 | 0.065 |
-| Undershoot, model | 102.7 mV | 90.1 mV | 121.3 mV |
-| Undershoot, transistors | 102.7 mV | 89.9 mV | 121.4 mV |
-| Undershoot error (row, at most 20 %) | 0.001 % | 0.26 % | 0.06 % |
-| Rejection at 1 MHz, model less transistors | 0.000 dB | +0.001 dB | -0.008 dB |
+| Undershoot, model | 102.5 mV | 89.8 mV | 121.0 mV |
+| Undershoot, transistors | 102.5 mV | 89.4 mV | 121.0 mV |
+| Undershoot error (row, at most 20 %) | 0.007 % | 0.45 % | 0.06 % |
+| Rejection at 1 MHz, model less transistors | -0.009 dB | -0.096 dB | -0.013 dB |
 | VBOOST ripple at 1 MHz, model less transistors | +0.18 dB | -0.26 dB | +0.34 dB |
-| VBOOST ripple at 5 MHz, model less transistors | +0.56 dB | +0.11 dB | +0.86 dB |
+| VBOOST ripple at 5 MHz, model less transistors | +0.55 dB | +0.12 dB | +0.85 dB |
 
-The feedthrough fits at 0 to 0.10, below the 0.34 that the ratio of flying to reservoir capacitance gives, and at ss the fit sits at its lower bound of zero. We have not traced why, and the tone fit leaves a residual of 0.05 to 0.11 in VBOOST over VIN. The undershoot and the 1 MHz rejection of VOUT agree within 0.26 % and 0.01 dB, so on these figures the regulator barely depends on the pump's dynamics. VBOOST's own ripple on the whole regulator shows the model better. It follows the transistors within 0.34 dB at 1 MHz and 0.86 dB at 5 MHz, where the review of the first cut estimated 1.4 to 2.6 dB and 9 to 11 dB high for a rail without the feedthrough. The model bench runs at each corner's own supply, so its rejection is not the row's 1.70 V figure.
+The feedthrough fits at 0 to 0.10, below the 0.34 that the ratio of flying to reservoir capacitance gives, and at ss the fit sits at its lower bound of zero. We have not traced why, and the tone fit leaves a residual of 0.05 to 0.11 in VBOOST over VIN. The undershoot and the 1 MHz rejection of VOUT agree within 0.45 % and 0.1 dB, so on these figures the regulator barely depends on the pump's dynamics. VBOOST's own ripple on the whole regulator shows the model better. It follows the transistors within 0.34 dB at 1 MHz and 0.85 dB at 5 MHz, where the review of the first cut estimated 1.4 to 2.6 dB and 9 to 11 dB high for a rail without the feedthrough. The model bench runs at each corner's own supply, so its rejection is not the row's 1.70 V figure.
 
 ## Gate clamp, current limit and overload
 
-The gate clamp is a diode-connected nfet_g5v0d10v5 from GATE to VOUT, 2 mm wide at L = 0.6 um in two devices of 50 fingers, with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, so at 10 mA it takes 0.34 to 0.39 uA at ff and 100 C over ten mismatch samples (the regulation bench's `clamp_10ma_ua` in run G), 0.01 uA at tt and under 0.1 nA at ss. At the highest GATE over VOUT of a wake-up (0.41 to 0.56 V) it takes at most 2.6 uA (ff, the function bench's `clamp_wake_ua`). When a short pulls VOUT down, the body effect goes and the knee falls with it, which is when the clamp must carry C_G's charge, near 90 mA during a 1 ns edge.
+The gate clamp is a diode-connected nfet_g5v0d10v5 from GATE to VOUT, 2 mm wide at L = 0.6 um in two devices of 50 fingers, with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, so at 10 mA it takes 0.34 to 0.39 uA at ff and 100 C over ten mismatch samples (the regulation bench's `clamp_10ma_ua` in run I), 0.01 uA at tt and under 0.1 nA at ss. At the highest GATE over VOUT of a wake-up (0.43 to 0.56 V) it takes at most 2.6 uA (ff, the function bench's `clamp_wake_ua`). When a short pulls VOUT down, the body effect goes and the knee falls with it, which is when the clamp must carry C_G's charge, near 90 mA during a 1 ns edge.
 
-A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 33.9 mA at ss and 45.2 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run G). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 29.9 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run Y). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
+A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 34.7 mA at ss and 45.4 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run I). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 29.9 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run Y). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
 
 The gate kick is parked in a short. A detector sees GATE stand a threshold over VOUT, or VOUT fall under about 1.0 to 1.1 V, opens the kick's common gate and leaves its mirror off, so the short no longer drains VBOOST into GATE. A floor on the mirror's input caps its output at about twice what a 1 to 10 mA step draws from it (2.6 mA in the short at ss and 1.98 V, schematic core).
 
-GATE over VOUT and VBOOST's lowest point in the two short benches, run G:
+GATE over VOUT and VBOOST's lowest point in the two short benches, run I:
 
 | Short | Corner | GATE over VOUT | Worst thin oxide | Settled current | VOUT back within 2 % | Lowest VBOOST |
 |---|---|---|---|---|---|---|
-| 0.5 Ohm, 10 ns edge (`limit_short`) | tt | 1.182 V | 1.182 V | 16.6 mA | | 2.82 V |
-| | ss | 1.259 V | 1.259 V | 13.5 mA | | 2.77 V |
+| 0.5 Ohm, 10 ns edge (`limit_short`) | tt | 1.181 V | 1.181 V | 16.6 mA | | 2.83 V |
+| | ss | 1.250 V | 1.250 V | 13.5 mA | | 2.77 V |
 | | ff | 1.103 V | 1.456 V | 8.3 mA | | 3.01 V |
-| | ss, 1.98 V | 1.276 V | 1.290 V | 16.1 mA | | 3.39 V |
-| 0.1 Ohm, 1 ns edges, 2 us, then removed (`short_hard`) | tt | 1.483 V | 1.483 V | 16.4 mA | 1.85 us | 2.82 V |
-| | ss | 1.542 V | 1.542 V | 13.6 mA | 2.75 us | 2.78 V |
-| | ff | 1.425 V | 1.461 V | 8.2 mA | 1.40 us | 2.95 V |
-| | ss, 1.98 V | 1.540 V | 1.540 V | 16.1 mA | 2.60 us | 3.41 V |
+| | ss, 1.98 V | 1.274 V | 1.290 V | 16.1 mA | | 3.39 V |
+| 0.1 Ohm, 1 ns edges, 2 us, then removed (`short_hard`) | tt | 1.480 V | 1.480 V | 16.4 mA | 2.53 us | 2.82 V |
+| | ss | 1.527 V | 1.527 V | 13.5 mA | 3.51 us | 2.78 V |
+| | ff | 1.420 V | 1.460 V | 8.2 mA | 1.95 us | 2.95 V |
+| | ss, 1.98 V | 1.535 V | 1.535 V | 16.1 mA | 3.38 us | 3.41 V |
 
 The worst thin oxide is the largest of the pass device's gate to drain and gate to source and of every terminal pair of the limit's replica, from the short on. At the crossings GATE over VOUT reads at most 1.286 V in the 0.5 Ohm short and 1.545 V in the 0.1 Ohm short, both at fs_cold_low (run Y, `doc/crossings.md`). Before this clamp, two p+/n-well diodes in series read 1.780 V in the 0.5 Ohm short and 1.881 V in the 0.1 Ohm short at ss and 1.98 V.
 
-A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.03 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run G). VOUT is back within 2 % of 1.40 V 1.17 to 2.36 us after the release at the corner's input, and 1.17 to 2.22 us at 1.98 V. The release of an ordinary 10 to 1 mA step overshoots by at most 143.3 mV (ff).
+A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.04 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run I). VOUT is back within 2 % of 1.40 V 1.74 to 3.15 us after the release at the corner's input, and 1.74 to 3.02 us at 1.98 V, against 1.17 to 2.36 us before the lead capacitor, whose creep slows the last part of the recovery. The release of an ordinary 10 to 1 mA step overshoots by at most 140.1 mV (ff).
 
 ### Margin against our aims
 
@@ -189,13 +205,14 @@ The aims are ours, set before the rest of the regulator is drawn. A miss is writ
 
 | Fault | Where | Caught by | Runs |
 |---|---|---|---|
-| One divider arm shorted (`tests/faults/divider_short_arm.patch`) | divider schematic | spec:function_tt | G, H |
-| The limit's replica drawn 1 um wide in place of 10 um (`tests/faults/limit_replica_narrow.patch`) | limit schematic | spec:short_current | G, H |
-| Each half of the gate clamp entered with its finger width, 20 um in one finger, in place of 1000 um in fifty (`tests/faults/enable_clamp_one_finger.patch`) | enable schematic | spec:hard_short_gate_clamp | G, H |
-| One flying capacitor's top plate on the wrong pump node (`tests/faults/core_fly_cap_wrong_node.patch`) | core layout | lvs | H |
-| Both flying capacitors with three units in place of seven (`tests/faults/core_fly_caps_three_units.patch`) | pump schematic and layout together | spec:vboost of the core | H |
+| One divider arm shorted (`tests/faults/divider_short_arm.patch`) | divider schematic | spec:function_tt | I, J |
+| The limit's replica drawn 1 um wide in place of 10 um (`tests/faults/limit_replica_narrow.patch`) | limit schematic | spec:short_current | I, J |
+| Each half of the gate clamp entered with its finger width, 20 um in one finger, in place of 1000 um in fifty (`tests/faults/enable_clamp_one_finger.patch`) | enable schematic | spec:hard_short_gate_clamp | I, J |
+| The divider's lead capacitor entered across the lower arm, FB to VSS, in place of VOUT to FB (`tests/faults/divider_lead_on_lower_arm.patch`) | divider schematic | spec:phase_margin_cext | I, J |
+| One flying capacitor's top plate on the wrong pump node (`tests/faults/core_fly_cap_wrong_node.patch`) | core layout | lvs | J |
+| Both flying capacitors with three units in place of seven (`tests/faults/core_fly_caps_three_units.patch`) | pump schematic and layout together | spec:vboost of the core | J |
 
-In run G the clamp's fault lifts GATE to 1.796 V over VOUT in the hard short at ss and to between 1.669 and 1.796 V at the three corners, against 1.425 to 1.542 V without it, and the narrow replica lets 77.0 mA into the 0.5 Ohm short at ss. The last fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
+In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts GATE to between 1.669 and 1.771 V over VOUT in the hard short at the three corners, against 1.420 to 1.527 V without it, and the narrow replica lets 76.9 mA into the 0.5 Ohm short at ss. The misplaced lead reads 14.6 deg at ff with 220 pF at no load, against 48.8 deg, and 17.8 and 27.0 deg at tt and ss (`signoff sim signoff/echora.toml loop --corner tt,ss,ff --at iload=0 --at cext=220e-12` on a patched copy of commit f76f5b9). The last fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
 
 ## What was not run
 
@@ -205,6 +222,7 @@ In run G the clamp's fault lifts GATE to 1.796 V over VOUT in the hard short at 
 - The kick's park detector MKW, which sees GATE stand a threshold over VOUT, trips near 0.71 V at sf and 100 C on a device sweep, about 0.1 V over the largest GATE over VOUT of a load step (0.61 V). It did not trip in any load-step run at the corners or crossings, but no mismatch run of the load step was made, so that margin is not known with mismatch.
 - Mismatch runs on the accuracy rows only (ten samples each, and the 100-sample run above). Five-sample spreads of rejection, wake-up and undershoot were made on commit 3297d54, long before the kick changed, and are recorded in the design review table. They were not repeated.
 - The crossings of the supply, temperature and process ranges (runs Y and Z) run outside CI. Every row is met at all eight (`doc/crossings.md`), the thin-oxide stress in power-down with 16 mV to spare at sf and 1.98 V, 100 C.
+- Capacitance added on VOUT is an ideal capacitor in the loop bench, with no series resistance or inductance. Only the phase margin is run with it (our row at no load with 220 pF, and `make capacitance` at 0, 1 and 10 mA up to 680 pF). The load step, rejection and wake-up rows run with the block's own 100 pF alone. Waking into 470 pF at no load at ff peaks at 1.43 V, from a hand run of the loop bench's deck that also writes VOUT, and no row holds that case.
 - Noise, the .ac loop gain and the rejection sweep use the averaged pump, and the sweep's points above 5 MHz are outside that model. Noise is an estimate.
 - The planted faults' model and short figures come from single runs on a patched copy, not from CI, which checks only that each fault's row fails.
 - The kick's current into GATE in a short (2.6 mA at its peak, 5.6 pC in the first microsecond at ss and 1.98 V) comes from a probe of the short bench on the schematic core, since the extracted core's devices carry no names.

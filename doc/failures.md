@@ -200,3 +200,26 @@ With MKO's gate on VCN it tripped only under about 0.4 V, and the release bench 
 
 ## Bench deck rerun by hand read a different short
 A probe deck made from a bench's `run.sp` and run with ngspice in its folder read 114 mA through the short where signoff had read 16.7 mA. signoff runs each deck with its own `.spiceinit` (under the run's `spice/` folder), which sets `ngbehavior=hsa` among other options, and the hand run did not read it. Copying that file into the run's folder gave the same figures as signoff.
+
+## Loop margin read from a wrapped phase
+With 2.2 nF on VOUT at no load and ss, the loop bench printed `phase_margin_deg=395.08`. |T| was 1.14, 2.02 and 0.25 at 0.125, 0.25 and 0.5 MHz, and `np.angle` gave +167, -127 and +179 deg, so the loop already lay past -180 deg where its gain was above 1. `echora/loop.py` unwrapped the phase from whatever branch the first tone fell on and took the margin from that. Each tone's phase now lies between -360 and 0 deg by itself. A tone past -180 deg with |T| above 1, or a margin under 0 deg, fails the measurement with the tone, its |T| and its phase in the message, and a later tone whose |T| is above the first tone's is noted on stderr. The tests in `tests/test_loop.py` cover a first tone just either side of -180 deg, a margin of -5 deg and the resonant loop above.
+
+## Margin lost to capacitance on VOUT at no load
+The loop bench (`signoff sim signoff/echora.toml loop --corner ff --at iload=0 --at cext=C`, extracted core, commit 5b4504d with the new `cext` parameter) read 56.1 deg with nothing on VOUT beside the block's 100 pF and 29.4 deg with 470 pF, with the crossover falling from 0.61 to 0.33 MHz. `make poles JOBS=2` on commit 426efe1 (the same circuit, .ac on the regulator with the averaged pump at ff) gives the cause:
+
+| Added on VOUT | Amplifier pole | Follower's output pole | Crossover | Phase margin |
+|---|---|---|---|---|
+| none | 167 Hz | 1.04 MHz | 0.62 MHz | 57.3 deg |
+| 470 pF | 167 Hz | 0.21 MHz | 0.36 MHz | 27.8 deg |
+
+At no load the follower carries only the divider's 30 uA, about 0.75 mS in weak inversion, so its pole at gm over the whole capacitance on VOUT falls under the crossover. More current through the follower was not open to us, since the quiescent current stands 0.6 uA under our 225 uA aim. Each attempt below ran the loop bench at no load with 470 pF at ff, and the wake-up bench at ss (`signoff sim signoff/echora.toml wakeup --corner ss`), on the extracted core unless it says schematic:
+
+| Attempt | Change | Margin at ff, 470 pF | Wake-up at ss | Why it was not kept |
+|---|---|---|---|---|
+| 1 | a lead capacitor from VOUT to FB, 10 / 15 / 22 / 31 pF | 38.5 / 40.8 / 41.7 / 40.7 deg | 3.18 / 3.55 / 4.10 us / not run | short of 45 deg at every size. With 22 pF tt and ss read 45.4 and 49.7 deg |
+| 2 | a 26 pF lead and C_G of 60 units (103 pF) in place of 35 | 49.9 deg | 5.77 us | wake-up over the specification's 5 us, since the amplifier slews the larger C_G |
+| 3 | a 22 pF lead and the amplifier's input quad at L = 5 um in place of 1 um, schematic core | 46.3 deg (56.1 deg at ss) | 4.56 us | wake-up over our 4 us aim. The longer devices lower the amplifier's gm at the same current, so the slew stays, but the loop settles more slowly. L = 3 and 8 um read 44.8 and 47.6 deg, 4.40 and 4.80 us |
+
+The lead's cost is its own settling. With the loop fast, FB is held at VREF while VOUT creeps to 1.40 V with the time constant of the upper arm and the lead (0.36 us at 15 pF), so a wake-up that ends its slew 10 to 15 % low takes two of those to enter the 2 % band. A 22 pF lead also let VOUT overshoot to 1.58 V when waking into 470 pF at no load at ff: the kick's park let go at 1.2 V while KS had sunk during the slow final ramp, and the kick fired into GATE. At 15 pF the same wake-up peaks at 1.43 V, and at 1.44 V with no lead. These three figures come from copies of the loop bench's deck that also write VOUT, run by hand in a folder with signoff's `.spiceinit`.
+
+We kept the 15 pF lead. It adds 10 to 14 deg at no load, and with it the loop holds 45 deg at every corner and load up to 220 pF (48.8 deg at ff, `make capacitance JOBS=7` on the netlists of commit f76f5b9), which the datasheet gives as the allowed range. 470 pF stays short of 45 deg at ff (40.8 deg). The best figure for it, 49.9 deg, comes with attempt 2's wake-up of 5.77 us. Meeting both would take a faster wake-up, for example GATE precharged towards its working level for the first microsecond, so that C_G can grow.
