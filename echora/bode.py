@@ -11,6 +11,7 @@ from matplotlib.figure import Figure
 
 from echora.loop import DECK_COPY, crossover, injected_voltage, loop_gain, return_ratio, tones
 from echora.model import simulate
+from echora.post import report_errors
 from echora.sweep import fit_folder, header_facts
 from echora.wrdata import MeasurementError, canonical, number_rows, numbered_lines, text_of
 
@@ -282,10 +283,7 @@ def main(argv=None):
     draw(arguments.image, facts, results, run_folder)
     print(summary, end="")
 
-    errors = [f"{load_label(result['iload'])}: {error}" for result in results for error in result["errors"]]
-    for error in errors:
-        print(f"echora.bode: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return report_errors("echora.bode", results, lambda result: load_label(result["iload"]))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ import numpy as np
 from echora.bode import ac_loop_gain, read_ac
 from echora.loop import crossover
 from echora.model import simulate
+from echora.post import report_errors
 from echora.sweep import fit_folder, header_facts
 from echora.wrdata import MeasurementError, text_of
 
@@ -210,10 +211,7 @@ def main(argv=None):
     (out / "poles.txt").write_text(summary)
     print(summary, end="")
 
-    errors = [f"{capacitance_label(result['cext'])}: {error}" for result in results for error in result["errors"]]
-    for error in errors:
-        print(f"echora.poles: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return report_errors("echora.poles", results, lambda result: capacitance_label(result["cext"]))
 
 
 if __name__ == "__main__":

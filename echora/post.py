@@ -30,3 +30,11 @@ def run(name, measure):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def report_errors(program, results, label):
+    """Print each result's errors on stderr under its label, and give the exit status."""
+    errors = [f"{label(result)}: {error}" for result in results for error in result["errors"]]
+    for error in errors:
+        print(f"{program}: {error}", file=sys.stderr)
+    return 1 if errors else 0

@@ -18,6 +18,19 @@ def wrdata_text(columns):
     return "\n".join(lines) + "\n"
 
 
+def ac_text(frequency, columns):
+    """An .ac wrdata record: frequency, then each vector as real and imaginary columns."""
+    names = list(columns)
+    widths = [max(16, len(name) + 2) for name in names]
+    lines = [" frequency       " + "".join(f"{name:<{width}}{name:<{width}}" for name, width in zip(names, widths))]
+    for index, value in enumerate(frequency):
+        fields = [value]
+        for name in names:
+            fields += [columns[name][index].real, columns[name][index].imag]
+        lines.append(" " + "".join(f"{field: .10e}  " for field in fields))
+    return "\n".join(lines) + "\n"
+
+
 def uneven_time(stop, seed=1, shortest=0.02e-9, longest=4e-9):
     # log-uniform steps with the corners of every 10 MHz clock edge on the grid, as ngspice's breakpoints do
     generator = np.random.default_rng(seed)

@@ -9,6 +9,7 @@ from echora import bode
 from echora.bode import ac_loop_gain, read_ac, read_cext, read_iload, transient_runs
 from echora.loop import crossover
 from echora.wrdata import MeasurementError
+from conftest import ac_text
 
 # the two-port of tests/cases/tian_two_port.sp
 GAIN, POLE, ROUT, RLOAD, CLOAD, RIN, CIN = 2000, 1.5e3, 2e3, 17.5e3, 10e-12, 50e3, 0.5e-12
@@ -39,17 +40,6 @@ def probe(frequency, voltage, current):
         [1, -1, 0],
     ], dtype=complex)
     return np.linalg.solve(matrix, np.array([current, 0, voltage], dtype=complex))
-
-
-def ac_text(frequency, columns):
-    names = list(columns)
-    lines = [" frequency       " + "".join(f"{name:<16}{name:<16}" for name in names)]
-    for index, value in enumerate(frequency):
-        fields = [value]
-        for name in names:
-            fields += [columns[name][index].real, columns[name][index].imag]
-        lines.append(" " + "".join(f"{field: .8e}  " for field in fields))
-    return "\n".join(lines) + "\n"
 
 
 def write_ac(folder, frequency=None, flip_current=False):

@@ -8,6 +8,7 @@ from echora import poles
 from echora.loop import crossover
 from echora.poles import node_poles, pole
 from echora.wrdata import MeasurementError
+from conftest import ac_text
 
 # a loop like the one at ff: amplifier pole and gain, follower pole and gain, divider ratio
 AMPLIFIER_POLE, AMPLIFIER_GAIN = 170.0, 9400.0
@@ -36,17 +37,6 @@ def loop(frequency, corner=FOLLOWER_POLE):
 def three_db(transfer, low, high):
     level = abs(transfer(1e-3)) / math.sqrt(2)
     return math.exp(brentq(lambda x: abs(transfer(math.exp(x))) - level, math.log(low), math.log(high)))
-
-
-def ac_text(frequency, columns):
-    names = list(columns)
-    lines = [" frequency       " + "".join(f"{name:<20}{name:<20}" for name in names)]
-    for index, value in enumerate(frequency):
-        fields = [value]
-        for name in names:
-            fields += [columns[name][index].real, columns[name][index].imag]
-        lines.append(" " + "".join(f"{field: .10e}  " for field in fields))
-    return "\n".join(lines) + "\n"
 
 
 def write_nodes(path, corner=FOLLOWER_POLE, names=("v(x)", "v(xdut.xopen.gate)", "v(vout)")):

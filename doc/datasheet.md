@@ -189,17 +189,18 @@ A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the 
 
 ### Margin against our aims
 
-The aims are ours, set before the rest of the regulator is drawn. A miss is written down here and in the failure notes, not listed as pending.
+The aims are ours, set before the rest of the regulator is drawn. A miss is written down here and in the failure notes, not listed as pending. The crossings' figures are from run K (`doc/crossings.md`).
 
 | Aim | Result | Run |
 |---|---|---|
-| GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V | 1.182 / 1.259 / 1.103 V at tt / ss / ff, 1.276 V at ss and 1.98 V, 1.286 V at the worst crossing (fs_cold_low). Met | G, Y |
-| GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V | 1.483 / 1.542 / 1.425 V, 1.540 V at ss and 1.98 V, 1.545 V at the worst crossing (fs_cold_low). Met | G, Y |
-| undershoot, every corner and crossing, at most 130 mV | 102.7 / 89.9 / 121.4 mV, 126.8 mV at the worst crossing (ff_passives_high). Met | G, Y |
-| quiescent at tt, at most 225 uA | 224.4 uA. Met, with 0.6 uA to spare | G |
-| rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB | 29.1 / 29.9 / 28.3 dB, 28.10 dB at the worst crossing (ff_passives_high at 1.70 V). Met | G, Y, Z |
-| wake-up, at most 4 us | 1.88 / 2.70 / 1.39 us, 2.51 us at the worst crossing (ss_passives_low). Met | G, Y |
-| phase margin at 0, 1 and 10 mA, at least 50 deg | 85.2 / 86.1 / 84.3 deg at 1 and 10 mA and 59.9 / 64.3 / 56.1 deg at no load, 84.7 and 56.4 deg at the worst crossings (ss_passives_low at 1 mA, fs_hot_high at no load). Met | G, Y |
+| GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V | 1.181 / 1.250 / 1.103 V at tt / ss / ff, 1.274 V at ss and 1.98 V, CROSS_SHORT at the worst crossing. Met | I, K |
+| GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V | 1.480 / 1.527 / 1.420 V, 1.535 V at ss and 1.98 V, CROSS_HARD at the worst crossing. Met | I, K |
+| undershoot, every corner and crossing, at most 130 mV | 102.5 / 89.4 / 121.0 mV, CROSS_UNDER at the worst crossing. Met | I, K |
+| quiescent at tt, at most 225 uA | 224.4 uA. Met, with 0.6 uA to spare | I |
+| rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB | 31.6 / 32.2 / 30.9 dB, CROSS_REJ at the worst crossing. Met | I, K |
+| wake-up, at most 4 us | 2.54 / 3.55 / 1.81 us, CROSS_WAKE at the worst crossing. Met | I, K |
+| phase margin at 0, 1 and 10 mA, at least 50 deg | 101.0 / 101.8 / 100.0 deg at 1 and 10 mA and 71.7 / 76.3 / 68.6 deg at no load, CROSS_PM at the worst crossings. Met | I, K |
+| phase margin at least 45 deg at 0, 1 and 10 mA with up to 470 pF added on VOUT, every corner | 45.3 / 50.5 / 40.8 deg at no load with 470 pF, at least 90.0 deg at 1 and 10 mA. Not met at ff. Three attempts are recorded in the failure notes, the best at 49.9 deg with a wake-up of 5.77 us at ss. The datasheet allows 220 pF, where the margin is 53.5 / 58.9 / 48.8 deg | `make capacitance`, I |
 
 ## Planted faults
 
