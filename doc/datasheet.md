@@ -35,7 +35,7 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 |---|---|---|---|
 | I | `signoff run signoff/echora.toml -j 7`, outside CI | commit f76f5b9 | SIGNOFF PASS, 36 of 36 rows, 4 of 4 faults |
 | J | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | see the README | see the README |
-| K | `make crossings JOBS=5` (`doc/crossings.md`) | commit f76f5b9 | see `doc/crossings.md` |
+| K | `signoff run benches/crossings.toml -j 4 --out build/crossings`, the command of `make crossings` (`doc/crossings.md`) | commit f76f5b9 | SIGNOFF PASS, 24 of 24 rows |
 | H | `bash .ci/run` before the lead capacitor, for the core's own rows, which the lead does not reach | commit 3fd6cbd | SIGNOFF PASS on both configurations |
 
 signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
@@ -166,7 +166,7 @@ The feedthrough fits at 0 to 0.10, below the 0.34 that the ratio of flying to re
 
 The gate clamp is a diode-connected nfet_g5v0d10v5 from GATE to VOUT, 2 mm wide at L = 0.6 um in two devices of 50 fingers, with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, so at 10 mA it takes 0.34 to 0.39 uA at ff and 100 C over ten mismatch samples (the regulation bench's `clamp_10ma_ua` in run I), 0.01 uA at tt and under 0.1 nA at ss. At the highest GATE over VOUT of a wake-up (0.43 to 0.56 V) it takes at most 2.6 uA (ff, the function bench's `clamp_wake_ua`). When a short pulls VOUT down, the body effect goes and the knee falls with it, which is when the clamp must carry C_G's charge, near 90 mA during a 1 ns edge.
 
-A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 34.7 mA at ss and 45.4 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run I). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 29.9 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run Y). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
+A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 34.7 mA at ss and 45.4 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run I). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 33.1 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run K). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
 
 The gate kick is parked in a short. A detector sees GATE stand a threshold over VOUT, or VOUT fall under about 1.0 to 1.1 V, opens the kick's common gate and leaves its mirror off, so the short no longer drains VBOOST into GATE. A floor on the mirror's input caps its output at about twice what a 1 to 10 mA step draws from it (2.6 mA in the short at ss and 1.98 V, schematic core).
 
@@ -183,7 +183,7 @@ GATE over VOUT and VBOOST's lowest point in the two short benches, run I:
 | | ff | 1.420 V | 1.460 V | 8.2 mA | 1.95 us | 2.95 V |
 | | ss, 1.98 V | 1.535 V | 1.535 V | 16.1 mA | 3.38 us | 3.41 V |
 
-The worst thin oxide is the largest of the pass device's gate to drain and gate to source and of every terminal pair of the limit's replica, from the short on. At the crossings GATE over VOUT reads at most 1.286 V in the 0.5 Ohm short and 1.545 V in the 0.1 Ohm short, both at fs_cold_low (run Y, `doc/crossings.md`). Before this clamp, two p+/n-well diodes in series read 1.780 V in the 0.5 Ohm short and 1.881 V in the 0.1 Ohm short at ss and 1.98 V.
+The worst thin oxide is the largest of the pass device's gate to drain and gate to source and of every terminal pair of the limit's replica, from the short on. At the crossings GATE over VOUT reads at most 1.282 V in the 0.5 Ohm short and 1.538 V in the 0.1 Ohm short, both at fs_cold_low (run K, `doc/crossings.md`). Before this clamp, two p+/n-well diodes in series read 1.780 V in the 0.5 Ohm short and 1.881 V in the 0.1 Ohm short at ss and 1.98 V.
 
 A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.04 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run I). VOUT is back within 2 % of 1.40 V 1.74 to 3.15 us after the release at the corner's input, and 1.74 to 3.02 us at 1.98 V, against 1.17 to 2.36 us before the lead capacitor, whose creep slows the last part of the recovery. The release of an ordinary 10 to 1 mA step overshoots by at most 140.1 mV (ff).
 
@@ -193,14 +193,14 @@ The aims are ours, set before the rest of the regulator is drawn. A miss is writ
 
 | Aim | Result | Run |
 |---|---|---|
-| GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V | 1.181 / 1.250 / 1.103 V at tt / ss / ff, 1.274 V at ss and 1.98 V, CROSS_SHORT at the worst crossing. Met | I, K |
-| GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V | 1.480 / 1.527 / 1.420 V, 1.535 V at ss and 1.98 V, CROSS_HARD at the worst crossing. Met | I, K |
-| undershoot, every corner and crossing, at most 130 mV | 102.5 / 89.4 / 121.0 mV, CROSS_UNDER at the worst crossing. Met | I, K |
+| GATE over VOUT, 0.5 Ohm short, every corner and crossing, at most 1.6 V | 1.181 / 1.250 / 1.103 V at tt / ss / ff, 1.274 V at ss and 1.98 V, 1.282 V at the worst crossing (fs_cold_low). Met | I, K |
+| GATE over VOUT, 0.1 Ohm 1 ns short, every corner and crossing, at most 1.6 V | 1.480 / 1.527 / 1.420 V, 1.535 V at ss and 1.98 V, 1.538 V at the worst crossing (fs_cold_low). Met | I, K |
+| undershoot, every corner and crossing, at most 130 mV | 102.5 / 89.4 / 121.0 mV, 126.5 mV at the worst crossing (ff_passives_high). Met | I, K |
 | quiescent at tt, at most 225 uA | 224.4 uA. Met, with 0.6 uA to spare | I |
-| rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB | 31.6 / 32.2 / 30.9 dB, CROSS_REJ at the worst crossing. Met | I, K |
-| wake-up, at most 4 us | 2.54 / 3.55 / 1.81 us, CROSS_WAKE at the worst crossing. Met | I, K |
-| phase margin at 0, 1 and 10 mA, at least 50 deg | 101.0 / 101.8 / 100.0 deg at 1 and 10 mA and 71.7 / 76.3 / 68.6 deg at no load, CROSS_PM at the worst crossings. Met | I, K |
-| phase margin at least 45 deg at 0, 1 and 10 mA with up to 470 pF added on VOUT, every corner | 45.3 / 50.5 / 40.8 deg at no load with 470 pF, at least 90.0 deg at 1 and 10 mA. Not met at ff. Three attempts are recorded in the failure notes, the best at 49.9 deg with a wake-up of 5.77 us at ss. The datasheet allows 220 pF, where the margin is 53.5 / 58.9 / 48.8 deg | `make capacitance`, I |
+| rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB | 31.6 / 32.2 / 30.9 dB, 30.19 dB at the worst crossing (ff_passives_high at 1.70 V). Met | I, K |
+| wake-up, at most 4 us | 2.54 / 3.55 / 1.81 us, 3.03 us at the worst crossing (fs_cold_low). Met | I, K |
+| phase margin at 0, 1 and 10 mA, at least 50 deg | 101.0 / 101.8 / 100.0 deg at 1 and 10 mA and 71.7 / 76.3 / 68.6 deg at no load, 100.5 and 68.9 deg at the worst crossings (sf_hot_high at 1 mA and at no load). Met | I, K |
+| phase margin at least 45 deg at 0, 1 and 10 mA with up to 470 pF added on VOUT, every corner | 45.3 / 50.5 / 40.8 deg at no load with 470 pF, at least 90.0 deg at 1 and 10 mA. Not met at ff. Three attempts are recorded in the failure notes, the best at 49.9 deg with a wake-up of 5.77 us at ss. The datasheet allows 220 pF, where the margin is 53.5 / 58.9 / 48.8 deg, and 50.9 deg at the worst crossing (sf_hot_high) | `make capacitance`, I, K |
 
 ## Planted faults
 
@@ -222,7 +222,7 @@ In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts G
 - With EN low, the gate hold settles through its ladder, now about 520 kOhm in place of 3.3 MOhm, so about six times faster than the 20 us before. An input that rises faster than that with EN low leaves GATE behind and puts more of VIN across the pass device's gate-drain oxide for a while. No bench ramps VIN with EN low, so this was not simulated.
 - The kick's park detector MKW, which sees GATE stand a threshold over VOUT, trips near 0.71 V at sf and 100 C on a device sweep, about 0.1 V over the largest GATE over VOUT of a load step (0.61 V). It did not trip in any load-step run at the corners or crossings, but no mismatch run of the load step was made, so that margin is not known with mismatch.
 - Mismatch runs on the accuracy rows only (ten samples each, and the 100-sample run above). Five-sample spreads of rejection, wake-up and undershoot were made on commit 3297d54, long before the kick changed, and are recorded in the design review table. They were not repeated.
-- The crossings of the supply, temperature and process ranges (runs Y and Z) run outside CI. Every row is met at all eight (`doc/crossings.md`), the thin-oxide stress in power-down with 16 mV to spare at sf and 1.98 V, 100 C.
+- The crossings of the supply, temperature and process ranges (run K) run outside CI. Every row is met at all eight (`doc/crossings.md`), the thin-oxide stress in power-down with 16 mV to spare at sf and 1.98 V, 100 C.
 - Capacitance added on VOUT is an ideal capacitor in the loop bench, with no series resistance or inductance. Only the phase margin is run with it (our row at no load with 220 pF, and `make capacitance` at 0, 1 and 10 mA up to 680 pF). The load step, rejection and wake-up rows run with the block's own 100 pF alone. Waking into 470 pF at no load at ff peaks at 1.43 V, from a hand run of the loop bench's deck that also writes VOUT, and no row holds that case.
 - Noise, the .ac loop gain and the rejection sweep use the averaged pump, and the sweep's points above 5 MHz are outside that model. Noise is an estimate.
 - The planted faults' model and short figures come from single runs on a patched copy, not from CI, which checks only that each fault's row fails.
@@ -230,4 +230,4 @@ In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts G
 
 ## Open items
 
-`signoff/pending` holds the reservoir cut above, a planted case that no row catches, kept as a listed miss, and the trimmed reference and the second output, which the specification names as later work and which are not built yet. No row of the specification is unmet, and none stands as out of reach. Every aim of this stage is met (the margin table above), the quiescent current with 0.6 uA to spare at tt.
+`signoff/pending` holds the reservoir cut above, a planted case that no row catches, kept as a listed miss, and the trimmed reference and the second output, which the specification names as later work and which are not built yet. No row of the specification is unmet, and none stands as out of reach. One aim of ours is missed: 45 deg at no load with 470 pF added on VOUT reads 40.8 deg at ff, after three recorded attempts (the failure notes), so the datasheet allows 220 pF. Every other aim in the margin table above is met, the quiescent current with 0.6 uA to spare at tt. Waking up faster, so that C_G can grow, is the way we see to 470 pF.
