@@ -638,11 +638,11 @@ Findings 43 and 44 came from loop runs with capacitance added on VOUT. The loop 
      - phase_margin_cext row at no load with 220 pF at every corner and in run K, its planted fault (the lead across the lower arm), ``make capacitance``
      - At 220 pF 53.5 / 58.9 / 48.8 deg at tt / ss / ff, 50.9 deg at the worst crossing (sf_hot_high), and at least 95.1 deg at 1 and 10 mA. The aim of 470 pF at 45 deg is not met: 45.3 / 50.5 / 40.8 deg at no load. Of three recorded attempts the best, 49.9 deg at ff, needs C_G of 103 pF and wakes in 5.77 us at ss (failure notes, "Margin lost to capacitance on VOUT at no load").
    * - 44
-     - With 2.2 nF at no load and ss the loop bench printed 395.08 deg for a loop already past -180 deg where |T| was above 1.
+     - With 2.2 nF at no load and ss the loop bench printed 395.08 deg for a loop already past -180 deg where ``|T|`` was above 1.
      - high
-     - Each tone's phase lies between -360 and 0 deg by itself. A tone past -180 deg with |T| above 1, or a margin under 0 deg, fails the measurement, and a rise of |T| above its first tone is noted.
+     - Each tone's phase lies between -360 and 0 deg by itself. A tone past -180 deg with ``|T|`` above 1, or a margin under 0 deg, fails the measurement, and a rise of ``|T|`` above its first tone is noted.
      - ``tests/test_loop.py``: a first tone at -179.5 and at -180.5 deg, a margin of -5 deg, and the resonant loop of this finding, end to end through the post
-     - The tests pass in ``make test``. On the 20 us bench the same case (no lead, ss, 2.2 nF) now stops with |T| of 0.85 at the first tone, and with the lead it reads 33.1 deg (``signoff sim signoff/echora.toml loop --corner ss --at iload=0 --at cext=2.2e-9``).
+     - The tests pass in ``make test``. On the 20 us bench the same case (no lead, ss, 2.2 nF) now stops with ``|T|`` of 0.85 at the first tone, and with the lead it reads 33.1 deg (``signoff sim signoff/echora.toml loop --corner ss --at iload=0 --at cext=2.2e-9``).
 
 Margin against the aims, after the lead capacitor
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
