@@ -33,7 +33,7 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), and the core's own rows from run H's sign-off of the core alone (`signoff run signoff/core.toml` on commit 3fd6cbd, before the divider's lead capacitor, which lies outside the core). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), which CI run J repeats on the same netlists and benches (`bash .ci/run` on a clean clone of commit b08c1a9 with an empty HOME: rc 0 in 17 min 7 s, both configurations SIGNOFF PASS, 4 of 4 faults, budget met, 393 tests passed), and the core's own rows from run J's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
 
 | Row | Limit | Worst | At | Run |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ The datasheet, `doc/datasheet.md`, holds every row with its typical and worst fi
 | release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 3.15 us | ss | I |
 | short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | I |
 | other own rows (oxide stress, signed errors, divider) | see the datasheet | all met | | I |
-| vboost (core) | at least 2.9 V | 3.128 V | ss | H |
-| DRC and LVS (core) | clean, match | no violation; 89 devices and 10 ports match | | H |
+| vboost (core) | at least 2.9 V | 3.128 V | ss | J |
+| DRC and LVS (core) | clean, match | no violation; 89 devices and 10 ports match | | J |
 
 The untrimmed error budget (`make budget` on run I) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet.
 

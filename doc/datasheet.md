@@ -34,9 +34,8 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 | Run | Command | Files | Verdict |
 |---|---|---|---|
 | I | `signoff run signoff/echora.toml -j 7`, outside CI | commit f76f5b9 | SIGNOFF PASS, 36 of 36 rows, 4 of 4 faults |
-| J | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | see the README | see the README |
+| J | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | commit b08c1a9 | SIGNOFF PASS on both configurations (core: 6 checks, echora: 36 of 36 rows, 4 of 4 faults), budget met, 393 tests passed, 17 min 7 s; its echora figures equal run I's |
 | K | `signoff run benches/crossings.toml -j 4 --out build/crossings`, the command of `make crossings` (`doc/crossings.md`) | commit f76f5b9 | SIGNOFF PASS, 24 of 24 rows |
-| H | `bash .ci/run` before the lead capacitor, for the core's own rows, which the lead does not reach | commit 3fd6cbd | SIGNOFF PASS on both configurations |
 
 signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
 
@@ -81,9 +80,9 @@ signoff marks the figures "on the schematic" because five blocks are schematics;
 | Back within 2 % after the 0.1 Ohm short is removed (own row) | at most 5 us | 2.53 us | 3.51 us | ss | 1.49 us | extracted core | I |
 | The same at 1.98 V (own row) | at most 5 us | 2.47 us | 3.38 us | ss | 1.62 us | extracted core | I |
 | Error budget, untrimmed (`make budget`) | at most 3 % | 1.56 % | 1.63 % | ff | 1.37 % | extracted core | I |
-| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.216 V | 3.128 V | ss | 0.228 V | extracted core alone | H |
-| DRC, both decks | no violation | | no violation | | | layout | H |
-| LVS | match | | 89 devices and 10 ports match | | | layout | H |
+| Lowest VBOOST, core alone (core row) | at least 2.9 V | 3.216 V | 3.128 V | ss | 0.228 V | extracted core alone | J |
+| DRC, both decks | no violation | | no violation | | | layout | J |
+| LVS | match | | 89 devices and 10 ports match | | | layout | J |
 
 The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and neither the clamp nor the divider's lead capacitor adds anything measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
@@ -137,7 +136,7 @@ The untrimmed error budget per corner from run I (`make budget`): the 1 % refere
 
 ![Core layout](echora_core_layout.png)
 
-The drawn core, 217 171 um² by run H (`make layout-png` draws the picture). The 20 pF coupling capacitor of the stronger kick is now the tallest column of the capacitor row. Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
+The drawn core, 217 171 um² by run J (`make layout-png` draws the picture). The 20 pF coupling capacitor of the stronger kick is now the tallest column of the capacitor row. Every device is a kit generator cell with its own guard ring, the pump is mirrored about its centre line, the amplifier's input quad is common-centroid, and its mirrors are interdigitated with dummies. The capacitors stand in one row. The schematics of the drawn blocks are in `schematics/`.
 
 ## Averaged pump model
 
