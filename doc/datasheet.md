@@ -112,7 +112,7 @@ Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator 
 
 Phase margin of the loop bench against capacitance added on VOUT beside the block's own 100 pF, the worst of tt, ss and ff at each point, from `make capacitance JOBS=7` on the netlists of commit f76f5b9 (extracted core, 54 runs, each one transient of Tian's injections with the pump running). At no load the follower carries only the divider's 30 uA, so its output pole falls as capacitance is added and no load is the worst case. The margin there is 68.6 deg with nothing added, 48.8 deg with 220 pF and 44.4 deg with 330 pF, all at ff. At 1 and 10 mA it stays above 86 deg up to 680 pF. The allowed range is therefore 0 to 220 pF, and our own row holds it at every corner (53.5 / 58.9 / 48.8 deg at tt / ss / ff, run I) and at the crossings (run K). Our aim was 470 pF, where the margin at no load is 45.3 / 50.5 / 40.8 deg. The design review's capacitance section and the failure notes give the attempts.
 
-The loop's poles at no load, by .ac on the regulator with the averaged pump at ff (the two steps of `make poles` with 0, 220 and 470 pF, run by hand on commit f76f5b9; `make poles JOBS=2` on commit 426efe1 gave the same follower poles before the lead):
+The loop's poles at no load, by .ac on the regulator with the averaged pump at ff (the two steps of `make poles` with 0, 220 and 470 pF, run by hand on commit f76f5b9; `make poles JOBS=2` on commit 426efe1 gave the same follower poles before the lead capacitor):
 
 | Added on VOUT | Amplifier pole | Follower's output pole | Crossover | Phase margin (.ac) |
 |---|---|---|---|---|
