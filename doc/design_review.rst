@@ -619,7 +619,7 @@ Every row of the specification and every row of our own is met in runs G, Y and 
 Capacitance on VOUT
 -------------------
 
-Findings 43 and 44 came from loop runs with capacitance added on VOUT. The loop bench now takes that capacitance as its parameter ``cext``, runs 12 us before its 8 us window so that a wake-up into it has settled, and the measurement reads each tone's phase on its own branch. A 15 pF lead capacitor across the divider's upper arm raises the margin at no load. Figures at tt, ss and ff come from run I (``signoff run signoff/echora.toml -j 7`` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), figures at the crossings from run K (``signoff run benches/crossings.toml -j 4``, the command of ``make crossings``, on the same commit, ``doc/crossings.md``), the margin against capacitance from ``make capacitance JOBS=7`` on the same netlists, and the poles from ``make poles`` at ff, before the lead capacitor on commit 426efe1 (``make poles JOBS=2``) and after it on commit f76f5b9 (its two steps run by hand).
+Findings 43 and 44 came from loop runs with capacitance added on VOUT. The loop bench now takes that capacitance as its parameter ``cext``, runs 12 us before its 8 us window so that a wake-up into it has settled, and the measurement reads each tone's phase on its own branch. A 15 pF feed-forward capacitor across the divider's upper arm raises the margin at no load. Figures at tt, ss and ff come from run I (``signoff run signoff/echora.toml -j 7`` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), figures at the crossings from run K (``signoff run benches/crossings.toml -j 4``, the command of ``make crossings``, on the same commit, ``doc/crossings.md``), the margin against capacitance from ``make capacitance JOBS=7`` on the same netlists, and the poles from ``make poles`` at ff, before the feed-forward capacitor on commit 426efe1 (``make poles JOBS=2``) and after it on commit f76f5b9 (its two steps run by hand).
 
 .. list-table::
    :header-rows: 1
@@ -634,20 +634,20 @@ Findings 43 and 44 came from loop runs with capacitance added on VOUT. The loop 
    * - 43
      - With capacitance added on VOUT beside the block's 100 pF, the no-load margin at ff falls from 56.0 deg to 42.9, 34.4 and 28.7 deg with 100, 220 and 470 pF.
      - high
-     - The follower's output pole at no load is 1.04 MHz with nothing added and 0.21 MHz with 470 pF, under the 0.36 MHz crossover (``make poles``, commit 426efe1). A 15 pF lead capacitor from VOUT to FB puts a zero near 0.45 MHz. The datasheet allows 0 to 220 pF on VOUT.
-     - phase_margin_cext row at no load with 220 pF at every corner and in run K, its planted fault (the lead capacitor across the lower arm), ``make capacitance``
+     - The follower's output pole at no load is 1.04 MHz with nothing added and 0.21 MHz with 470 pF, under the 0.36 MHz crossover (``make poles``, commit 426efe1). A 15 pF feed-forward capacitor from VOUT to FB puts a zero near 0.45 MHz. The datasheet allows 0 to 220 pF on VOUT.
+     - phase_margin_cext row at no load with 220 pF at every corner and in run K, its planted fault (the feed-forward capacitor across the lower arm), ``make capacitance``
      - At 220 pF 53.5 / 58.9 / 48.8 deg at tt / ss / ff, 50.9 deg at the worst crossing (sf_hot_high), and at least 95.1 deg at 1 and 10 mA. The aim of 470 pF at 45 deg is not met: 45.3 / 50.5 / 40.8 deg at no load. Of three recorded attempts the best, 49.9 deg at ff, needs C_G of 103 pF and wakes in 5.77 us at ss (failure notes, "Margin lost to capacitance on VOUT at no load").
    * - 44
      - With 2.2 nF at no load and ss the loop bench printed 395.08 deg for a loop already past -180 deg where ``|T|`` was above 1.
      - high
      - Each tone's phase lies between -360 and 0 deg by itself. A tone past -180 deg with ``|T|`` above 1, or a margin under 0 deg, fails the measurement, and a rise of ``|T|`` above its first tone is noted.
      - ``tests/test_loop.py``: a first tone at -179.5 and at -180.5 deg, a margin of -5 deg, and the resonant loop of this finding, end to end through the post
-     - The tests pass in ``make test``. On the 20 us bench the same case (no lead capacitor, ss, 2.2 nF) now stops with ``|T|`` of 0.85 at the first tone, and with the lead capacitor it reads 33.1 deg (``signoff sim signoff/echora.toml loop --corner ss --at iload=0 --at cext=2.2e-9``).
+     - The tests pass in ``make test``. On the 20 us bench the same case (no feed-forward capacitor, ss, 2.2 nF) now stops with ``|T|`` of 0.85 at the first tone, and with the feed-forward capacitor it reads 33.1 deg (``signoff sim signoff/echora.toml loop --corner ss --at iload=0 --at cext=2.2e-9``).
 
-Margin against the aims, after the lead capacitor
+Margin against the aims, after the feed-forward capacitor
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Every row of the specification and every row of our own is met in runs I and K. The aims are ours. The lead capacitor's settling slowed the wake-up and the recovery after an overload or a short, and all of them stay within their limits.
+Every row of the specification and every row of our own is met in runs I and K. The aims are ours. The feed-forward capacitor's settling slowed the wake-up and the recovery after an overload or a short, and all of them stay within their limits.
 
 .. list-table::
    :header-rows: 1
@@ -660,16 +660,16 @@ Every row of the specification and every row of our own is met in runs I and K. 
      - 45.3 / 50.5 / 40.8 deg at no load with 470 pF, at least 90.0 deg at 1 and 10 mA. Not met at ff after three recorded attempts, the best 49.9 deg with a wake-up of 5.77 us. The datasheet allows 220 pF: 53.5 / 58.9 / 48.8 deg, 50.9 deg at the worst crossing
      - ``make capacitance``, I, K
    * - quiescent at tt, at most 225 uA
-     - 224.4 uA. Met, with 0.6 uA to spare, since the lead capacitor draws no current
+     - 224.4 uA. Met, with 0.6 uA to spare, since the feed-forward capacitor draws no current
      - I
    * - rejection at 1 MHz, 10 mA, 1.70 V, at least 28 dB
-     - 31.6 / 32.2 / 30.9 dB, 30.19 dB at the worst crossing (ff_passives_high). Met, 2.1 to 2.6 dB higher than before the lead capacitor
+     - 31.6 / 32.2 / 30.9 dB, 30.19 dB at the worst crossing (ff_passives_high). Met, 2.1 to 2.6 dB higher than before the feed-forward capacitor
      - I, K
    * - undershoot, every corner and crossing, at most 130 mV
      - 102.5 / 89.4 / 121.0 mV, 126.5 mV at the worst crossing (ff_passives_high). Met
      - I, K
    * - wake-up, at most 4 us
-     - 2.54 / 3.55 / 1.81 us, 3.03 us at the worst crossing (fs_cold_low). Met, against 2.70 us at ss before the lead capacitor
+     - 2.54 / 3.55 / 1.81 us, 3.03 us at the worst crossing (fs_cold_low). Met, against 2.70 us at ss before the feed-forward capacitor
      - I, K
    * - GATE over VOUT in both shorts, every corner and crossing, at most 1.6 V
      - 1.274 V in the 0.5 Ohm short and 1.535 V in the 0.1 Ohm short at worst (ss, 1.98 V), 1.282 and 1.538 V at the worst crossing (fs_cold_low). Met

@@ -68,7 +68,7 @@ The datasheet, `doc/datasheet.md`, holds every row with its typical and worst fi
 
 The untrimmed error budget (`make budget` on run I) is 1.63 % at worst (ff) against 3 %. `signoff/pending` lists a planted pump fault that no row catches, the reservoir cut to two of its eleven units, as a miss, and the trimmed reference and the second output, which are not built yet.
 
-The loop holds 45 deg of phase margin at every corner and load with up to 220 pF added on VOUT beside the block's own 100 pF, which the datasheet gives as the allowed range (`make capacitance`). Our aim was 470 pF, where the no-load margin reads 40.8 deg at ff. Three recorded attempts did not meet it together with the wake-up aim of 4 us, and the failure notes give them with the best figure, 49.9 deg at a wake-up of 5.77 us. The divider's 15 pF lead capacitor that sets this range also raised the rejection at 1 MHz by about 2.5 dB and slowed the wake-up at ss from 2.70 to 3.55 us.
+The loop holds 45 deg of phase margin at every corner and load with up to 220 pF added on VOUT beside the block's own 100 pF, which the datasheet gives as the allowed range (`make capacitance`). Our aim was 470 pF, where the no-load margin reads 40.8 deg at ff. Three recorded attempts did not meet it together with the wake-up aim of 4 us, and the failure notes give them with the best figure, 49.9 deg at a wake-up of 5.77 us. The divider's 15 pF feed-forward capacitor that sets this range also raised the rejection at 1 MHz by about 2.5 dB and slowed the wake-up at ss from 2.70 to 3.55 us.
 
 The crossings of the specification's ranges meet every row (run K, the command of `make crossings` on commit f76f5b9, `doc/crossings.md`). Every aim we set before the rest is drawn, other than the 470 pF above, is met at every corner and crossing: GATE within 1.6 V of VOUT in both shorts (1.538 V at worst), undershoot at most 130 mV (126.5 mV at ff_passives_high), quiescent at most 225 uA at tt (224.4 uA), rejection at least 28 dB (30.19 dB at ff_passives_high and 1.70 V), wake-up at most 4 us (3.55 us at ss) and phase margin at least 50 deg at 0, 1 and 10 mA (68.6 deg at no load). The margin table is in the datasheet's section on the clamp and the limit.
 

@@ -15,8 +15,8 @@ The specification asks that each block's shortest bench run once, outside CI, at
 
 ## Commands
 
-- Run K: `signoff run benches/crossings.toml -j 4 --out build/crossings` (the command of `make crossings` with four jobs) on commit f76f5b9, SIGNOFF PASS, 24 of 24 rows, the quiescent row printed only. This circuit adds the divider's 15 pF lead capacitor to run Y's, and the crossings gain the row phase_margin_cext (no load, 220 pF added on VOUT). The accuracy rows run nominal and with five mismatch samples at each crossing.
-- Run Y, on commit d6941d7 before the lead capacitor, with the thick NMOS gate clamp and the bounded, parked stronger kick, read every row met (22 of 22). Run Z, the rejection bench at 1.70 V at the four crossings at 1.98 V on the same commit, read 28.10 to 28.27 dB, and the row rejection_170 now runs it at every crossing.
+- Run K: `signoff run benches/crossings.toml -j 4 --out build/crossings` (the command of `make crossings` with four jobs) on commit f76f5b9, SIGNOFF PASS, 24 of 24 rows, the quiescent row printed only. This circuit adds the divider's 15 pF feed-forward capacitor to run Y's, and the crossings gain the row phase_margin_cext (no load, 220 pF added on VOUT). The accuracy rows run nominal and with five mismatch samples at each crossing.
+- Run Y, on commit d6941d7 before the feed-forward capacitor, with the thick NMOS gate clamp and the bounded, parked stronger kick, read every row met (22 of 22). Run Z, the rejection bench at 1.70 V at the four crossings at 1.98 V on the same commit, read 28.10 to 28.27 dB, and the row rejection_170 now runs it at every crossing.
 - Run X, on commit 99c5c2a before the clamp and the kick were changed, read every row met too, with the undershoot over our aim of 130 mV. The first run of the crossings, on commits 3297d54 and 38beaf6 with five-unit flying capacitors, found VBOOST under the core's own bound at two crossings (below).
 
 ## Figures
@@ -34,7 +34,7 @@ Accuracy with five samples gives the worst sample, and the phase margin at load 
 | ss_passives_low | 0.041 | 1.032 | 1.484 | 2.87 | 88.7 | 32.8 | 32.81 | 0.003 | 0.267 | 101.0 | 75.8 | 54.7 | 212.2 | 4.4 | 3.015 |
 | ff_passives_high | 0.967 | 0.996 | 1.769 | 1.71 | 126.5 | 34.0 | 30.19 | 0.084 | 0.279 | 100.9 | 69.5 | 52.8 | 237.6 | 19.0 | 3.583 |
 
-The lead capacitor raised the rejection at 1.70 V by 2.1 to 2.6 dB over runs Y and Z and the margin at no load by 11.5 to 12.7 deg over run Y's. It changed the wake-up by -0.04 to +0.66 us, to 3.03 us at worst (fs_cold_low), and the function bench's error after the overload reads up to 0.97 % (ff_passives_high, 0.08 % in run Y), because VOUT is still creeping back at the bench's reading window. Both stay within their limits.
+The feed-forward capacitor raised the rejection at 1.70 V by 2.1 to 2.6 dB over runs Y and Z and the margin at no load by 11.5 to 12.7 deg over run Y's. It changed the wake-up by -0.04 to +0.66 us, to 3.03 us at worst (fs_cold_low), and the function bench's error after the overload reads up to 0.97 % (ff_passives_high, 0.08 % in run Y), because VOUT is still creeping back at the bench's reading window. Both stay within their limits.
 
 The current limit and the two shorts at the same crossings, run K. The oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on.
 
@@ -55,7 +55,7 @@ The current limit and the two shorts at the same crossings, run K. The oxide fig
 - **Undershoot aim.** Run X read 147.1 mV at sf_hot_high against our aim of 130 mV. With the stronger kick bounded and parked, run Y read at most 126.8 mV and run K reads 126.5 mV (both ff_passives_high).
 - **Oxide at sf_hot_high.** The function bench's thin-oxide figure reads 1.784 V there against 1.8 V in runs Y and K (1.753 V in run X), the smallest margin of any crossing. The clamp leaks from the held gate into VOUT in power-down at 100 C, and the stiffer hold ladder recovers most, not all, of what that costs. The failure notes record the ladders tried.
 - **Short current at the hot crossings.** With VOUT near ground the clamp's knee at 100 C falls under the gate drive that the limit's threshold would need, so the clamp holds GATE lower and the short draws only 3.6 mA at sf_hot_high and 6.6 mA at ff_passives_high. VOUT still comes back within 2 % in at most 3.25 us after the hard short is removed (run K, ff_passives_high).
-- **Rejection at 1.70 V and 100 C.** 28.10 to 28.27 dB in run Z, within our aim of 28 dB by 0.1 dB. With the lead capacitor, run K reads 30.19 to 30.66 dB there.
+- **Rejection at 1.70 V and 100 C.** 28.10 to 28.27 dB in run Z, within our aim of 28 dB by 0.1 dB. With the feed-forward capacitor, run K reads 30.19 to 30.66 dB there.
 - **Quiescent current at hot crossings.** 260.4 and 260.6 uA at sf_hot_high and fs_hot_high in run K (256.4 uA in run X). The specification bounds it at the typical corner alone, so this is printed, not judged.
 - **VBOOST, first run.** With five-unit flying capacitors, the lowest pump output read 2.782 V at ss_passives_low and 2.858 V at ff_cold_low, against the core's own bound of 2.9 V (`signoff sim benches/crossings.toml core_vboost -j 6`, commit 38beaf6). Three attempts, recorded in the failure notes, lifted it. Run K reads 3.015 and 3.019 V there.
 

@@ -84,7 +84,7 @@ signoff marks the figures "on the schematic" because five blocks are schematics;
 | DRC, both decks | no violation | | no violation | | | layout | J |
 | LVS | match | | 89 devices and 10 ports match | | | layout | J |
 
-The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and neither the clamp nor the divider's lead capacitor adds anything measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
+The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and neither the clamp nor the divider's feed-forward capacitor adds anything measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
 In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run I's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs. That case was not run.
 
@@ -94,7 +94,7 @@ The wake-up, load-step, regulation and budget curves are drawn by `make datashee
 
 ![Wake-up](plots/wakeup.png)
 
-Wake-up at 5 mA. VOUT enters its 2 % band 2.54 us after EN at tt, 3.55 us at ss and 1.81 us at ff (run I), against 1.88, 2.70 and 1.39 us before the divider's lead capacitor. It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run I). The last part of the rise is a creep with the time constant of the divider's upper arm and its lead capacitor, 0.36 us, once the loop holds FB at VREF.
+Wake-up at 5 mA. VOUT enters its 2 % band 2.54 us after EN at tt, 3.55 us at ss and 1.81 us at ff (run I), against 1.88, 2.70 and 1.39 us before the divider's feed-forward capacitor. It starts to rise only once the pump has lifted VBOOST, and the pump alone takes 0.18 to 0.29 us to reach 63 % of its rise (ff and ss, the model bench of run I). The last part of the rise is a creep with the time constant of the divider's upper arm and its feed-forward capacitor, 0.36 us, once the loop holds FB at VREF.
 
 ![Load step](plots/load_step.png)
 
@@ -102,17 +102,17 @@ Load step from 1 to 10 mA at 7 us and its release at 11 us, with 10 ns edges. Th
 
 ![Rejection against frequency](plots/rejection_sweep.png)
 
-Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by the two steps of `make sweep`, run by hand with two jobs on commit f76f5b9, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 56.4 dB at 10 kHz to 30.93 dB at 1 MHz and 26.44 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (30.93 and 26.46 dB), and they agree with the averaged pump within 0.02 dB. The divider's lead capacitor raised the 1 MHz point by 2.7 dB, since it brings the loop's feedback from a half towards the whole of VOUT above its zero. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
+Supply rejection from 10 kHz to 50 MHz at ff, 1.70 V and 10 mA, drawn by the two steps of `make sweep`, run by hand with two jobs on commit f76f5b9, on the regulator with the averaged pump in place of the transistor pump, fitted by its own run of the model bench at ff and 1.70 V. Each point is a transient with a 20 mV input sine, read by lock-in. Rejection falls from 56.4 dB at 10 kHz to 30.93 dB at 1 MHz and 26.44 dB at 5 MHz, the lowest point up to 5 MHz, so the specification's 1 MHz point is not the worst one. The two squares are the transistor pump at 1 and 5 MHz from the same run (30.93 and 26.46 dB), and they agree with the averaged pump within 0.02 dB. The divider's feed-forward capacitor raised the 1 MHz point by 2.7 dB, since it brings the loop's feedback from a half towards the whole of VOUT above its zero. Above 5 MHz the points come from the averaged model alone, which does not hold there, so they are drawn open and shaded.
 
 ![Loop gain](plots/bode.png)
 
-Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 1.189 MHz with 100.1 deg of phase margin, against 1.177 MHz and 100.0 deg from the transient tones, and at 10 mA at 1.168 MHz with 102.3 deg against 1.156 MHz and 102.1 deg (the three steps of `make bode`, run by hand with one job on the netlists of commit f76f5b9). The divider's lead capacitor doubles the feedback above its zero, so the crossover moved up from about 0.74 MHz and the phase there gained about 16 deg.
+Loop gain by Tian's two injections in an .ac run (`make bode`) on the regulator with the averaged pump at ff, 1.98 V, where the pump's clock is held by construction and the operating point is a true DC one. The dots are the seven transient Tian tones of the loop bench with the transistor pump running. At 1 mA the .ac run crosses over at 1.189 MHz with 100.1 deg of phase margin, against 1.177 MHz and 100.0 deg from the transient tones, and at 10 mA at 1.168 MHz with 102.3 deg against 1.156 MHz and 102.1 deg (the three steps of `make bode`, run by hand with one job on the netlists of commit f76f5b9). The divider's feed-forward capacitor doubles the feedback above its zero, so the crossover moved up from about 0.74 MHz and the phase there gained about 16 deg.
 
 ![Phase margin against capacitance on VOUT](plots/phase_margin_capacitance.png)
 
 Phase margin of the loop bench against capacitance added on VOUT beside the block's own 100 pF, the worst of tt, ss and ff at each point, from `make capacitance JOBS=7` on the netlists of commit f76f5b9 (extracted core, 54 runs, each one transient of Tian's injections with the pump running). At no load the follower carries only the divider's 30 uA, so its output pole falls as capacitance is added and no load is the worst case. The margin there is 68.6 deg with nothing added, 48.8 deg with 220 pF and 44.4 deg with 330 pF, all at ff. At 1 and 10 mA it stays above 86 deg up to 680 pF. The allowed range is therefore 0 to 220 pF, and our own row holds it at every corner (53.5 / 58.9 / 48.8 deg at tt / ss / ff, run I) and at the crossings (run K). Our aim was 470 pF, where the margin at no load is 45.3 / 50.5 / 40.8 deg. The design review's capacitance section and the failure notes give the attempts.
 
-The loop's poles at no load, by .ac on the regulator with the averaged pump at ff (the two steps of `make poles` with 0, 220 and 470 pF, run by hand on commit f76f5b9; `make poles JOBS=2` on commit 426efe1 gave the same follower poles before the lead capacitor):
+The loop's poles at no load, by .ac on the regulator with the averaged pump at ff (the two steps of `make poles` with 0, 220 and 470 pF, run by hand on commit f76f5b9; `make poles JOBS=2` on commit 426efe1 gave the same follower poles before the feed-forward capacitor):
 
 | Added on VOUT | Amplifier pole | Follower's output pole | Crossover | Phase margin (.ac) |
 |---|---|---|---|---|
@@ -120,11 +120,11 @@ The loop's poles at no load, by .ac on the regulator with the averaged pump at f
 | 220 pF | 167 Hz | 0.36 MHz | 0.51 MHz | 51.0 deg |
 | 470 pF | 167 Hz | 0.21 MHz | 0.39 MHz | 41.9 deg |
 
-The divider's 15 pF lead capacitor from VOUT to FB puts a zero near 0.45 MHz and its pole an octave above, which is where the follower's pole sits once the integrator adds 100 to 300 pF. Without it the .ac margin at ff reads 57.3 deg with nothing added and 27.8 deg with 470 pF (`make poles` on commit 426efe1).
+The divider's 15 pF feed-forward capacitor from VOUT to FB puts a zero near 0.45 MHz and its pole an octave above, which is where the follower's pole sits once the integrator adds 100 to 300 pF. Without it the .ac margin at ff reads 57.3 deg with nothing added and 27.8 deg with 470 pF (`make poles` on commit 426efe1).
 
 ![Output noise](plots/noise.png)
 
-Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (the two steps of `make noise`, run by hand on commit f76f5b9). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 32.3 uV rms, against 40.8 uV rms before the divider's lead capacitor, which brings the loop's noise gain from 2 down towards 1 above its zero. The density is 167 nV/√Hz at 1 kHz, 41 nV/√Hz at 100 kHz and 12 nV/√Hz at 1 MHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 9.9 uV rms each). The 102 poly resistor elements give 17.3 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-20 V² integrated against 1.05e-9 V² in all, which is negligible.
+Output noise density at tt, 1.80 V and 10 mA, by .noise on the regulator with the averaged pump (the two steps of `make noise`, run by hand on commit f76f5b9). This is an estimate: ngspice has no periodic noise analysis, so the pump's switching noise and its folding are missing. The integrated output noise from 10 Hz to 10 MHz is 32.3 uV rms, against 40.8 uV rms before the divider's feed-forward capacitor, which brings the loop's noise gain from 2 down towards 1 above its zero. The density is 167 nV/√Hz at 1 kHz, 41 nV/√Hz at 100 kHz and 12 nV/√Hz at 1 MHz, and it rises as 1/f below about 10 kHz. The largest contributors are the four diode halves of the amplifier's recycling mirrors (XM3A and XM4A, 9.9 uV rms each). The 102 poly resistor elements give 17.3 uV rms of it, and the divider's density at 10 Hz is within 0.2 % in power of 4kT of its arms, so the resistors' noise is present. One power-down switch in the bias (gate on ON_H, fully on) shows the kit's negative thermal noise, -4e-20 V² integrated against 1.05e-9 V² in all, which is negligible.
 
 ![Line and load regulation](plots/regulation.png)
 
@@ -132,7 +132,7 @@ VOUT at 1 and 10 mA against input at each corner, the mean and three sigma of te
 
 ![Error budget](plots/budget.png)
 
-The untrimmed error budget per corner from run I (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.56 % at tt, 1.58 % at ss and 1.63 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.18 to 0.19 %, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. The 100-sample run at ff and 1.70 V (`make mismatch JOBS=4` on commit d6941d7, before the lead capacitor, which carries no DC current) reads an output sigma of 0.253 % at 10 mA (95 % interval 0.222 to 0.294 %) and 0.252 % at 1 mA, with the worst sample at 0.62 % against 3 %. With that sigma in place of the ten-sample one, the budget at ff would read 1.83 %.
+The untrimmed error budget per corner from run I (`make budget`): the 1 % reference allowance, the largest systematic error, and three sigma of the output's mismatch, 1.56 % at tt, 1.58 % at ss and 1.63 % at ff against 3 % and the goal of 2.7 %. The ten-sample output sigma, 0.18 to 0.19 %, lies inside its chi-square interval about the amplifier's and divider's own sampled sigma. The 100-sample run at ff and 1.70 V (`make mismatch JOBS=4` on commit d6941d7, before the feed-forward capacitor, which carries no DC current) reads an output sigma of 0.253 % at 10 mA (95 % interval 0.222 to 0.294 %) and 0.252 % at 1 mA, with the worst sample at 0.62 % against 3 %. With that sigma in place of the ten-sample one, the budget at ff would read 1.83 %.
 
 ![Core layout](echora_core_layout.png)
 
@@ -140,7 +140,7 @@ The drawn core, 217 171 um² by run J (`make layout-png` draws the picture). The
 
 ## Averaged pump model
 
-`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run I (commit f76f5b9). The fitted pump figures equal run G's, since the lead capacitor is outside the pump.
+`model/echora_pump.va` averages the pump into a rail: 2·VIN less a small shortfall, behind an output resistance, into a node capacitance of which a part (the feedthrough) sits across VIN as the connected flying capacitor does, with a first-order rise of the drive after ON and, with ON low, a fall toward VIN less a diode. The model bench cuts the pump out of the extracted core at each corner and fits the parameters from the pump alone: output resistance and shortfall from two resistive loads (80 and 27 kOhm), node capacitance and feedthrough from 10 mV VIN tones at 0.5 and 2 MHz, and the rise from a wake-up. It then runs the load step and rejection benches on the regulator with the model in place of the pump and on the transistors. The table is from the model bench of run I (commit f76f5b9). The fitted pump figures equal run G's, since the feed-forward capacitor is outside the pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -184,7 +184,7 @@ GATE over VOUT and VBOOST's lowest point in the two short benches, run I:
 
 The worst thin oxide is the largest of the pass device's gate to drain and gate to source and of every terminal pair of the limit's replica, from the short on. At the crossings GATE over VOUT reads at most 1.282 V in the 0.5 Ohm short and 1.538 V in the 0.1 Ohm short, both at fs_cold_low (run K, `doc/crossings.md`). Before this clamp, two p+/n-well diodes in series read 1.780 V in the 0.5 Ohm short and 1.881 V in the 0.1 Ohm short at ss and 1.98 V.
 
-A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.04 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run I). VOUT is back within 2 % of 1.40 V 1.74 to 3.15 us after the release at the corner's input, and 1.74 to 3.02 us at 1.98 V, against 1.17 to 2.36 us before the lead capacitor, whose creep slows the last part of the recovery. The release of an ordinary 10 to 1 mA step overshoots by at most 140.1 mV (ff).
+A 5 Ohm load from 14 to 15 us in the function bench pulls VOUT down against the limit, and the gate clamp holds GATE within 1.04 V of VOUT at worst (ss). When the overload is released, GATE has not wound up, so VOUT returns to 1.400 V without overshoot at tt, ss and ff, at the corner's own input and at 1.98 V, both in the function bench and in the limit's release bench (run I). VOUT is back within 2 % of 1.40 V 1.74 to 3.15 us after the release at the corner's input, and 1.74 to 3.02 us at 1.98 V, against 1.17 to 2.36 us before the feed-forward capacitor, whose creep slows the last part of the recovery. The release of an ordinary 10 to 1 mA step overshoots by at most 140.1 mV (ff).
 
 ### Margin against our aims
 
@@ -208,11 +208,11 @@ The aims are ours, set before the rest of the regulator is drawn. A miss is writ
 | One divider arm shorted (`tests/faults/divider_short_arm.patch`) | divider schematic | spec:function_tt | I, J |
 | The limit's replica drawn 1 um wide in place of 10 um (`tests/faults/limit_replica_narrow.patch`) | limit schematic | spec:short_current | I, J |
 | Each half of the gate clamp entered with its finger width, 20 um in one finger, in place of 1000 um in fifty (`tests/faults/enable_clamp_one_finger.patch`) | enable schematic | spec:hard_short_gate_clamp | I, J |
-| The divider's lead capacitor entered across the lower arm, FB to VSS, in place of VOUT to FB (`tests/faults/divider_lead_on_lower_arm.patch`) | divider schematic | spec:phase_margin_cext | I, J |
+| The divider's feed-forward capacitor entered across the lower arm, FB to VSS, in place of VOUT to FB (`tests/faults/divider_lead_on_lower_arm.patch`) | divider schematic | spec:phase_margin_cext | I, J |
 | One flying capacitor's top plate on the wrong pump node (`tests/faults/core_fly_cap_wrong_node.patch`) | core layout | lvs | J |
 | Both flying capacitors with three units in place of seven (`tests/faults/core_fly_caps_three_units.patch`) | pump schematic and layout together | spec:vboost of the core | J |
 
-In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts GATE to between 1.669 and 1.771 V over VOUT in the hard short at the three corners, against 1.420 to 1.527 V without it, and the narrow replica lets 76.9 mA into the 0.5 Ohm short at ss. The misplaced lead reads 14.6 deg at ff with 220 pF at no load, against 48.8 deg, and 17.8 and 27.0 deg at tt and ss (`signoff sim signoff/echora.toml loop --corner tt,ss,ff --at iload=0 --at cext=220e-12` on a patched copy of commit f76f5b9). The last fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
+In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts GATE to between 1.669 and 1.771 V over VOUT in the hard short at the three corners, against 1.420 to 1.527 V without it, and the narrow replica lets 76.9 mA into the 0.5 Ohm short at ss. The misplaced feed-forward capacitor reads 14.6 deg at ff with 220 pF at no load, against 48.8 deg, and 17.8 and 27.0 deg at tt and ss (`signoff sim signoff/echora.toml loop --corner tt,ss,ff --at iload=0 --at cext=220e-12` on a patched copy of commit f76f5b9). The last fault moves the model's figures. With its patch applied to a copy of commit 0a6ca3e, the model bench at ss (`signoff sim signoff/echora.toml model --corner ss`) fits an output resistance of 20.1 kOhm against 3.05 kOhm and a node capacitance of 6.8 pF against 24.5 pF, and the core bench (`signoff sim signoff/core.toml core_vboost --corner ss`) reads VBOOST at 2.74 V lowest, with 0.68 V of room left above GATE, so the regulator still works. A reservoir cut to two of its eleven units was tried too (`tests/faults/core_reservoir_two_units.patch`). On a copy of the same commit it matches in LVS, moves the fitted node capacitance at ss from 24.5 to 9.3 pF, and no row that was run catches it: VBOOST reads 3.03 V lowest (ss) in the core's own sign-off rows, and the ripple bench 0.46 mV at ff against 3 mV. It is listed in `signoff/pending` as a miss and is not a fault entry.
 
 ## What was not run
 

@@ -216,10 +216,16 @@ At no load the follower carries only the divider's 30 uA, about 0.75 mS in weak 
 
 | Attempt | Change | Margin at ff, 470 pF | Wake-up at ss | Why it was not kept |
 |---|---|---|---|---|
-| 1 | a lead capacitor from VOUT to FB, 10 / 15 / 22 / 31 pF | 38.5 / 40.8 / 41.7 / 40.7 deg | 3.18 / 3.55 / 4.10 us / not run | short of 45 deg at every size. With 22 pF tt and ss read 45.4 and 49.7 deg |
-| 2 | a 26 pF lead capacitor and C_G of 60 units (103 pF) in place of 35 | 49.9 deg | 5.77 us | wake-up over the specification's 5 us, since the amplifier slews the larger C_G |
-| 3 | a 22 pF lead capacitor and the amplifier's input quad at L = 5 um in place of 1 um, schematic core | 46.3 deg (56.1 deg at ss) | 4.56 us | wake-up over our 4 us aim. The longer devices lower the amplifier's gm at the same current, so the slew stays, but the loop settles more slowly. L = 3 and 8 um read 44.8 and 47.6 deg, 4.40 and 4.80 us |
+| 1 | a feed-forward capacitor from VOUT to FB, 10 / 15 / 22 / 31 pF | 38.5 / 40.8 / 41.7 / 40.7 deg | 3.18 / 3.55 / 4.10 us / not run | short of 45 deg at every size. With 22 pF tt and ss read 45.4 and 49.7 deg |
+| 2 | a 26 pF feed-forward capacitor and C_G of 60 units (103 pF) in place of 35 | 49.9 deg | 5.77 us | wake-up over the specification's 5 us, since the amplifier slews the larger C_G |
+| 3 | a 22 pF feed-forward capacitor and the amplifier's input quad at L = 5 um in place of 1 um, schematic core | 46.3 deg (56.1 deg at ss) | 4.56 us | wake-up over our 4 us aim. The longer devices lower the amplifier's gm at the same current, so the slew stays, but the loop settles more slowly. L = 3 and 8 um read 44.8 and 47.6 deg, 4.40 and 4.80 us |
 
-The lead capacitor's cost is its own settling. With the loop fast, FB is held at VREF while VOUT creeps to 1.40 V with the time constant of the upper arm and the lead capacitor (0.36 us at 15 pF), so a wake-up that ends its slew 10 to 15 % low takes two of those to enter the 2 % band. A 22 pF lead capacitor also let VOUT overshoot to 1.58 V when waking into 470 pF at no load at ff: the kick's park let go at 1.2 V while KS had sunk during the slow final ramp, and the kick fired into GATE. At 15 pF the same wake-up peaks at 1.43 V, and at 1.44 V with no lead capacitor. These three figures come from copies of the loop bench's deck that also write VOUT, run by hand in a folder with signoff's `.spiceinit`.
+The feed-forward capacitor's cost is its own settling. With the loop fast, FB is held at VREF while VOUT creeps to 1.40 V with the time constant of the upper arm and the feed-forward capacitor (0.36 us at 15 pF), so a wake-up that ends its slew 10 to 15 % low takes two of those to enter the 2 % band. A 22 pF feed-forward capacitor also let VOUT overshoot to 1.58 V when waking into 470 pF at no load at ff: the kick's park let go at 1.2 V while KS had sunk during the slow final ramp, and the kick fired into GATE. At 15 pF the same wake-up peaks at 1.43 V, and at 1.44 V with no feed-forward capacitor. These three figures come from copies of the loop bench's deck that also write VOUT, run by hand in a folder with signoff's `.spiceinit`.
 
-We kept the 15 pF lead capacitor. It adds 10 to 14 deg at no load, and with it the loop holds 45 deg at every corner and load up to 220 pF (48.8 deg at ff, `make capacitance JOBS=7` on the netlists of commit f76f5b9), which the datasheet gives as the allowed range. 470 pF stays short of 45 deg at ff (40.8 deg). The best figure for it, 49.9 deg, comes with attempt 2's wake-up of 5.77 us. Meeting both would take a faster wake-up, for example GATE precharged towards its working level for the first microsecond, so that C_G can grow.
+We kept the 15 pF feed-forward capacitor. It adds 10 to 14 deg at no load, and with it the loop holds 45 deg at every corner and load up to 220 pF (48.8 deg at ff, `make capacitance JOBS=7` on the netlists of commit f76f5b9), which the datasheet gives as the allowed range. 470 pF stays short of 45 deg at ff (40.8 deg). The best figure for it, 49.9 deg, comes with attempt 2's wake-up of 5.77 us. Meeting both would take a faster wake-up, for example GATE precharged towards its working level for the first microsecond, so that C_G can grow.
+
+## Loop bench read the wake-up instead of the loop
+With 470 pF added on VOUT at no load and ff, the loop bench stopped with |T| of 0.90 at its first tone, where an .ac probe of the same circuit crossed over at 0.4 MHz. The bench waked the regulator and read its tones over the last 8 us of 14 us, and waking into 570 pF at no load overshot and took until about 8 us to settle, so the window held the end of the wake-up. The bench now runs 20 us, and the same case reads 41.7 deg (`signoff sim signoff/echora.toml loop --corner ff --at iload=0 --at cext=470e-12`, with the 22 pF capacitor of attempt 1 above).
+
+## Bode flow found two loop runs at one load
+`make bode` runs the loop bench at 1 and 10 mA, and the new row at 220 pF then ran there too, so `echora.bode` stopped with "two loop runs at 1 mA". The transient runs are now taken only where the deck copy's last `cext` is zero, since the .ac deck has nothing added on VOUT, and the tests in `tests/test_bode.py` cover it.
