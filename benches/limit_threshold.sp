@@ -1,4 +1,4 @@
-* Echora current limit: threshold under a slow load ramp from 10 mA
+* Echora current limit: threshold on a load rising 15 mA per microsecond from 10 mA, so the static threshold is lower
 
 .param t_en=0.5u t_off=20u
 .include benches/sources.spice
