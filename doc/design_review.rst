@@ -678,3 +678,17 @@ Every row of the specification and every row of our own is met in runs I and K. 
      - 100.0 deg at 1 and 10 mA and 68.6 deg at no load at worst (ff), 100.5 and 68.9 deg at the worst crossings (sf_hot_high). Met
      - I, K
 
+
+Input rise
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Finding
+     - Fix
+     - Run
+   * - A fast input with EN low lifts the gate oxide over 1.8 V (1.840 V at ss in 10 us)
+     - Our input_ramp_oxide_stress row at 50 us, 1.754 V; the datasheet names 50 us
+     - datasheet runs L, M

@@ -33,7 +33,7 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), which CI run J repeats on the same netlists and benches (`bash .ci/run` on a clean clone of commit b08c1a9 with an empty HOME: rc 0 in 17 min 7 s, both configurations SIGNOFF PASS, 4 of 4 faults, budget met, 393 tests passed), and the core's own rows from run J's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, except the input ramp row's, which comes from run L (`signoff sim signoff/echora.toml input_ramp --corner tt,ss,ff` on commit 5f0b832), the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), which CI run J repeats on the same netlists and benches (`bash .ci/run` on a clean clone of commit b08c1a9 with an empty HOME: rc 0 in 17 min 7 s, both configurations SIGNOFF PASS, 4 of 4 faults, budget met, 393 tests passed), and the core's own rows from run J's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
 
 | Row | Limit | Worst | At | Run |
 |---|---|---|---|---|
@@ -58,10 +58,11 @@ The datasheet, `doc/datasheet.md`, holds every row with its typical and worst fi
 | hard_short_oxide_stress (own) | at most 1.8 V | 1.535 V | ss, 1.98 V | I |
 | short_current and hard_short_current (own) | at most 50 mA | 18.4 mA | tt, 1.98 V, 0.1 Ohm | I |
 | hard_short_recover (own) | at most 5 us | 3.51 us | ss | I |
-| limit_threshold (own) | at least 15 mA | 34.7 mA | ss | I |
+| limit_threshold, on a load rising 15 mA per microsecond, so the static threshold is lower (own) | at least 15 mA | 34.7 mA | ss | I |
 | release_overshoot, at the corner's input and at 1.98 V (own) | at most 1.60 V | 1.400 V | every corner | I |
 | release_settle, at the corner's input and at 1.98 V (own) | at most 5 us | 3.15 us | ss | I |
 | short_oxide_stress (own) | at most 1.8 V | 1.456 V | ff, 1.98 V | I |
+| input_ramp_oxide_stress, VIN from 0 V to 1.98 V in 50 us with EN low (own) | at most 1.8 V | 1.754 V | ss | L |
 | other own rows (oxide stress, signed errors, divider) | see the datasheet | all met | | I |
 | vboost (core) | at least 2.9 V | 3.128 V | ss | J |
 | DRC and LVS (core) | clean, match | no violation; 89 devices and 10 ports match | | J |

@@ -36,7 +36,7 @@ Accuracy with five samples gives the worst sample, and the phase margin at load 
 
 The feed-forward capacitor raised the rejection at 1.70 V by 2.1 to 2.6 dB over runs Y and Z and the margin at no load by 11.5 to 12.7 deg over run Y's. It changed the wake-up by -0.04 to +0.66 us, to 3.03 us at worst (fs_cold_low), and the function bench's error after the overload reads up to 0.97 % (ff_passives_high, 0.08 % in run Y), because VOUT is still creeping back at the bench's reading window. Both stay within their limits.
 
-The current limit and the two shorts at the same crossings, run K. The oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on.
+The current limit and the two shorts at the same crossings, run K. The oxide figure is the largest voltage across the pass device's gate oxide and across any terminal pair of the limit's replica, from the short on. The threshold is read on a load rising 15 mA per microsecond from 10 mA, so the static threshold is lower.
 
 | Crossing | 0.5 Ohm short mA | GATE over VOUT V | oxide V | threshold mA | VOUT after release V | back within 2 % us | 0.1 Ohm short mA | GATE over VOUT V | oxide V | back within 2 % us |
 |---|---|---|---|---|---|---|---|---|---|---|

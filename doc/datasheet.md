@@ -18,6 +18,7 @@ Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt
 | Condition | Range |
 |---|---|
 | Input VIN | 1.70 to 1.98 V |
+| Input rise from 0 V to 1.98 V | 50 us or longer with EN low (run L), 10 us or longer with EN tied to VIN (run M) |
 | Temperature | -40 to 100 C |
 | Load | 0 to 10 mA, steps of 1 to 10 mA with edges of 10 ns or more |
 | Capacitance added on VOUT | 0 to 220 pF beside the block's own 100 pF (cell supply, decoupling, varactors) |
@@ -25,7 +26,7 @@ Echora is a 1.40 V linear regulator for a PLL domain on SKY130. An nfet_01v8_lvt
 | Reference | 0.70 V through 1 kOhm in every bench, with no error of its own |
 | Enable | VIN level through 1 kOhm with 1 ns edges |
 
-There is no logic, and nothing needs to be sequenced. The clock may run during power-down, since EN gates it inside the pump. The accuracy figures leave 1 % of the 3 % limit for the reference, which the integrator supplies.
+There is no logic. An input that rises from 0 V to 1.98 V in 10 us with EN low, or in 1 us with EN tied to VIN, puts more than 1.8 V across the pass device's gate-drain oxide (1.840 and 1.959 V at ss, run M). The clock may run during power-down, since EN gates it inside the pump. The wake-up figures count from EN with the clock already running. A clock that starts after EN delays the wake-up by as much. The accuracy figures leave 1 % of the 3 % limit for the reference, which the integrator supplies.
 
 ## Performance
 
@@ -36,6 +37,8 @@ Every figure below comes from one of these runs, at the corners tt (1.80 V, 27 C
 | I | `signoff run signoff/echora.toml -j 7`, outside CI | commit f76f5b9 | SIGNOFF PASS, 36 of 36 rows, 4 of 4 faults |
 | J | `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on both configurations | commit b08c1a9 | SIGNOFF PASS on both configurations (core: 6 checks, echora: 36 of 36 rows, 4 of 4 faults), budget met, 393 tests passed, 17 min 7 s; its echora figures equal run I's |
 | K | `signoff run benches/crossings.toml -j 4 --out build/crossings`, the command of `make crossings` (`doc/crossings.md`) | commit f76f5b9 | SIGNOFF PASS, 24 of 24 rows |
+| L | `signoff sim signoff/echora.toml input_ramp --corner tt,ss,ff`, which runs our input ramp row, outside CI | commit 5f0b832 | the row met at tt, ss and ff; not a sign-off |
+| M | hand runs on a copy of commit 5f0b832: the input ramp bench at 10 and 20 us (`--at vdd=1.98 --at t_rise=10e-6,20e-6`), the same bench at 50 us at the eight crossings, added to a copy of the crossings configuration, the start-up deck with its ramp made a parameter and the gate oxide read, at 1 and 10 us and 1.98 V, and run L's three decks rerun with VOUT and GATE read at their end | commit 5f0b832 and scratch copies | figures only, no row |
 
 signoff marks the figures "on the schematic" because five blocks are schematics; its notes name them, and the core is not among them. In the Netlist column, "extracted core" means the extracted core with the other blocks from their schematics. A row at a named supply or load runs at that condition at every corner. Accuracy rows carry ten mismatch samples at each corner and at 1.70 and 1.98 V. Margin is to the worst corner.
 
@@ -51,11 +54,12 @@ signoff marks the figures "on the schematic" because five blocks are schematics;
 | Phase margin at 1 and 10 mA | at least 45 deg | 101.0 deg | 100.0 deg | ff, 1 mA | 55.0 deg | extracted core | I |
 | Quiescent current, no load, pump included | at most 250 uA | 224.4 uA | 224.4 uA | tt | 25.6 uA | extracted core | I |
 | Power-down input current, at 100 C on the fast corner | at most 40 uA | not run | 22.7 uA | ff | 17.3 uA | extracted core | I |
-| Start-up with EN held high, slow input ramp | at most 3 % | 0.012 % | 0.019 % | ff | 2.98 % | extracted core | I |
+| Start-up with EN held high, input ramp from 0 V in 10 us | at most 3 % | 0.012 % | 0.019 % | ff | 2.98 % | extracted core | I |
 | Model undershoot against the transistors | at most 20 % | 0.007 % | 0.45 % | ss | 19.6 % | model and extracted core | I |
 | Rejection at 5 MHz (stretch) | at least 20 dB | 27.8 dB | 26.5 dB | ff | 6.5 dB | extracted core | I |
 | Pump ripple at the output, 10 mA (stretch) | at most 3 mV | 0.16 mV | 0.27 mV | ff | 2.73 mV | extracted core | I |
 | Thin-oxide stress at 1.98 V (own row) | at most 1.8 V | 1.735 V | 1.759 V | ff | 0.041 V | extracted core | I |
+| Thin-oxide stress while VIN rises from 0 V to 1.98 V in 50 us with EN low, no load (own row) | at most 1.8 V | 1.749 V | 1.754 V | ss | 0.046 V | extracted core | L |
 | Phase margin at no load (own row) | at least 45 deg | 71.7 deg | 68.6 deg | ff | 23.6 deg | extracted core | I |
 | Phase margin at no load with 220 pF added on VOUT (own row) | at least 45 deg | 53.5 deg | 48.8 deg | ff | 3.8 deg | extracted core | I |
 | Output error at 1 mA, mean and three sigma (own row) | within ±2 % | +0.55 % | -0.58 % | ss, 1.70 V | 1.42 % | extracted core | I |
@@ -63,7 +67,7 @@ signoff marks the figures "on the schematic" because five blocks are schematics;
 | Amplifier input error, mean and three sigma (own row) | within ±1.5 % | +0.53 % | +0.56 % | ss, 1.98 V | 0.94 % | extracted core | I |
 | Divider ratio error, mean and three sigma (own row) | within ±0.9 % | +0.61 % | +0.62 % | ss | 0.28 % | divider schematic | I |
 | Current into a 0.5 Ohm short, settled (own row) | at most 50 mA | 16.6 mA | 16.6 mA | tt | 33.4 mA | extracted core | I |
-| Limit threshold, load where VOUT has fallen 2 % (own row) | at least 15 mA | 38.0 mA | 34.7 mA | ss | 19.7 mA | extracted core | I |
+| Limit threshold, load where VOUT has fallen 2 %, on a load rising 15 mA per microsecond, so the static threshold is lower (own row) | at least 15 mA | 38.0 mA | 34.7 mA | ss | 19.7 mA | extracted core | I |
 | VOUT after a 5 Ohm overload is released (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | I |
 | The same at 1.98 V (own row) | at most 1.60 V | 1.400 V | 1.400 V | every corner | 0.20 V | extracted core | I |
 | Back within 2 % after the release (own row) | at most 5 us | 2.26 us | 3.15 us | ss | 1.85 us | extracted core | I |
@@ -86,7 +90,9 @@ signoff marks the figures "on the schematic" because five blocks are schematics;
 
 The quiescent current reads 224.4 uA on the extracted core against 220.9 uA before the gate kick was strengthened. The stronger kick's larger source and its park detectors cost 3.5 uA at tt, and neither the clamp nor the divider's feed-forward capacitor adds anything measurable at no load. The design review table splits the quiescent and power-down currents by block at tt and ff, on the circuit before this change.
 
-In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run I's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs. That case was not run.
+In power-down the output rests a little above ground, where the pass device's own leak, with GATE held at 2/17 of VIN, meets the load and the 50 kOhm discharge. With 1.4 kOhm on VOUT it rests at 24.6 mV at ff (run I's powerdown bench). The gate hold's ladder is about 520 kOhm, so that it can carry the gate clamp's leak at 100 C and keep GATE at its hold. With no load VOUT rises higher, until the leak falls off with its own Vgs: 30 us after the input has reached 1.98 V in run L's decks, it reads 33 mV at tt, 1 mV at ss and 106 mV at ff (run M), and whether it had settled by then was not read.
+
+With EN low, GATE follows its hold through a switch from the ladder's tap, about 54 kOhm, into C_G's 60 pF, a time constant of at least 3 us, so it lags an input that rises fast and the pass device's drain sees nearly all of VIN. On a rise from 0 V to 1.98 V with EN low and no load, the largest voltage across the pass device's gate oxide is 1.749 / 1.754 / 1.750 V at tt / ss / ff in 50 us (run L, our row), 1.774 / 1.790 / 1.768 V in 20 us and 1.817 / 1.840 / 1.800 V in 10 us (run M). A 20 us rise is thus within the 1.8 V limit by 10 mV at ss, and the datasheet names 50 us. At the eight crossings the 50 us rise reads at most 1.763 V (ff_passives_high, run M). With EN tied to VIN and the start-up bench's 1.4 kOhm, a 10 us rise reads 1.371 / 1.499 / 1.239 V and a 1 us rise 1.954 / 1.959 / 1.942 V (run M), since a 1 us input is up before the pump and amplifier lift GATE.
 
 ## Curves
 
@@ -165,7 +171,7 @@ The feedthrough fits at 0 to 0.10, below the 0.34 that the ratio of flying to re
 
 The gate clamp is a diode-connected nfet_g5v0d10v5 from GATE to VOUT, 2 mm wide at L = 0.6 um in two devices of 50 fingers, with its body on VSS. While VOUT sits at 1.40 V the body effect lifts its knee above the follower's own gate drive, so at 10 mA it takes 0.34 to 0.39 uA at ff and 100 C over ten mismatch samples (the regulation bench's `clamp_10ma_ua` in run I), 0.01 uA at tt and under 0.1 nA at ss. At the highest GATE over VOUT of a wake-up (0.43 to 0.56 V) it takes at most 2.6 uA (ff, the function bench's `clamp_wake_ua`). When a short pulls VOUT down, the body effect goes and the knee falls with it, which is when the clamp must carry C_G's charge, near 90 mA during a 1 ns edge.
 
-A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: the load at which VOUT has fallen 2 % is 38.0 mA at tt, 34.7 mA at ss and 45.4 mA at ff, and a 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run I). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold is at least 33.1 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run K). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
+A replica finger of the follower (W/L 10/0.5, one three-hundredth of its width) shares GATE and VOUT and draws its current from VIN through a 1 kOhm sense resistor. Once the drop across that resistor passes a reference drop, which shrinks as VOUT falls, the excess pulls GATE down. The threshold therefore folds back: on a load rising 15 mA per microsecond from 10 mA, the load at which VOUT has fallen 2 % is 38.0 mA at tt, 34.7 mA at ss and 45.4 mA at ff (run I). The load runs past the limit before VOUT has fallen, so the static threshold is lower. A 0.5 Ohm short draws 16.6, 13.5 and 8.3 mA once settled (run I). At ff the clamp, not the limit, sets the short's current, since with VOUT near ground its knee sits under the follower's drive at 100 C and it passes the amplifier's current into the short. At the crossings the threshold on the same ramp is at least 33.1 mA (ff_passives_high) and a 0.5 Ohm short draws 3.6 to 20.5 mA (run K). In a short the pass device holds the whole input from drain to source, 1.98 V at most, which is not across its gate oxide.
 
 The gate kick is parked in a short. A detector sees GATE stand a threshold over VOUT, or VOUT fall under about 1.0 to 1.1 V, opens the kick's common gate and leaves its mirror off, so the short no longer drains VBOOST into GATE. A floor on the mirror's input caps its output at about twice what a 1 to 10 mA step draws from it (2.6 mA in the short at ss and 1.98 V, schematic core).
 
@@ -218,7 +224,7 @@ In run I the divider fault regulates 12.5 % off at tt. The clamp's fault lifts G
 
 - Wire resistance and inductance are not extracted. The core's extraction is capacitance only, as the kit's flow and the configuration set it.
 - The pass device, divider, enable block, current limit and output capacitor are simulated as schematics, since only the core is drawn. The limit's replica will sit in the pass device's array once that is drawn, and the 2 mm clamp will add wiring capacitance on GATE and VOUT.
-- With EN low, the gate hold settles through its ladder, now about 520 kOhm in place of 3.3 MOhm, so about six times faster than the 20 us before. An input that rises faster than that with EN low leaves GATE behind and puts more of VIN across the pass device's gate-drain oxide for a while. No bench ramps VIN with EN low, so this was not simulated.
+- The input's rise is a row only with EN low, in 50 us to 1.98 V at tt, ss and ff. The rises of 10 and 20 us, the 50 us rise at the crossings and the rises with EN tied to VIN come from the hand runs M, and no row holds them. An input that dips and comes back was not run.
 - The kick's park detector MKW, which sees GATE stand a threshold over VOUT, trips near 0.71 V at sf and 100 C on a device sweep, about 0.1 V over the largest GATE over VOUT of a load step (0.61 V). It did not trip in any load-step run at the corners or crossings, but no mismatch run of the load step was made, so that margin is not known with mismatch.
 - Mismatch runs on the accuracy rows only (ten samples each, and the 100-sample run above). Five-sample spreads of rejection, wake-up and undershoot were made on commit 3297d54, long before the kick changed, and are recorded in the design review table. They were not repeated.
 - The crossings of the supply, temperature and process ranges (run K) run outside CI. Every row is met at all eight (`doc/crossings.md`), the thin-oxide stress in power-down with 16 mV to spare at sf and 1.98 V, 100 C.

@@ -229,3 +229,12 @@ With 470 pF added on VOUT at no load and ff, the loop bench stopped with |T| of 
 
 ## Bode flow found two loop runs at one load
 `make bode` runs the loop bench at 1 and 10 mA, and the new row at 220 pF then ran there too, so `echora.bode` stopped with "two loop runs at 1 mA". The transient runs are now taken only where the deck copy's last `cext` is zero, since the .ac deck has nothing added on VOUT, and the tests in `tests/test_bode.py` cover it.
+
+## Input ramp with EN low over the oxide limit
+The datasheet gave the input as 1.70 to 1.98 V with nothing to sequence and no rise time, and no bench ramped VIN with EN low. With EN low, GATE reaches its hold of 2/17 of VIN through a switch and about 54 kOhm into C_G, so it lags a fast input and the pass device's drain sees nearly all of VIN. A rise from 0 V to 1.98 V in 10 us reads 1.840 V across the gate oxide at ss, and with EN tied to VIN a 1 us rise reads 1.959 V, against 1.8 V (runs M and L in the datasheet, on commit 5f0b832). The circuit was not changed. Our row `input_ramp_oxide_stress` ramps VIN in 50 us with EN low at tt, ss and ff (1.754 V at ss), and the datasheet names 50 us with EN low and 10 us with EN tied to VIN as the fastest rises. 20 us read 1.790 V at ss, which leaves only 10 mV, so it was not named.
+
+## Wake-up figures silent on the clock
+The datasheet let the clock run during power-down and said nothing needs to be sequenced, which reads as leave to start the clock with or after EN. The pump cannot lift VBOOST without its clock, so a clock that starts after EN delays the wake-up by as much. No bench was run for this. The datasheet now says that the wake-up figures count from EN with the clock already running.
+
+## Limit threshold read on a fast ramp and called slow
+The limit threshold bench adds 90 mA of conductance over 6 us, about 15 mA per microsecond, and its title, its row's description and the datasheet called that a slow ramp. The load runs past the limit before VOUT has fallen 2 %, so the figures (38.0 / 34.7 / 45.4 mA, run I) are higher than the static threshold. The bench is unchanged. Its title, both rows' descriptions, the datasheet and the crossings record now name the ramp and say that the static threshold is lower. No slower ramp was run here, so the static threshold has no figure of ours.
