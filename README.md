@@ -33,7 +33,7 @@ The pump also has an averaged model, `model/echora_pump.va`, compiled by OpenVAF
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, except the input ramp row's, which comes from run L (`signoff sim signoff/echora.toml input_ramp --corner tt,ss,ff` on commit 5f0b832), the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), which CI run J repeats on the same netlists and benches (`bash .ci/run` on a clean clone of commit b08c1a9 with an empty HOME: rc 0 in 17 min 7 s, both configurations SIGNOFF PASS, 4 of 4 faults, budget met, 393 tests passed), and the core's own rows from run J's sign-off of the core alone (`signoff run signoff/core.toml`). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
+The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figure, the curves, the model's fitted parameters, the planted faults and what was not run. The worst figures below come from run I, the sign-off of the whole regulator (`signoff run signoff/echora.toml -j 7` on commit f76f5b9, SIGNOFF PASS, 36 of 36 rows and 4 of 4 faults), which CI run J repeats on the same netlists and benches (`bash .ci/run` on a clean clone of commit b08c1a9 with an empty HOME: rc 0 in 17 min 7 s, both configurations SIGNOFF PASS, 4 of 4 faults, budget met, 393 tests passed), and the core's own rows from run J's sign-off of the core alone (`signoff run signoff/core.toml`). The input ramp row, added after run J, comes from run L (`signoff sim signoff/echora.toml input_ramp --corner tt,ss,ff` on commit 5f0b832). Every bench simulates the drawn core from its extracted netlist (Magic, capacitance only) and the other five blocks from their schematic netlists. signoff labels the figures "schematic" because of those five blocks.
 
 | Row | Limit | Worst | At | Run |
 |---|---|---|---|---|
